@@ -1,0 +1,90 @@
+modulator channel, DC at half of full scale, from a supply ramp
+.include ../design/dsm_core.sp
+
+.param period=156.25n
+.param vin=0.2
+.param release=2u
+
+* SUPPLY AND RESET
+vsup vdd 0 pwl(0 0 1u {vdd})
+vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
+rrst rstsrc rst 50
+
+* CLOCK
+* Rising edges sit a sixteenth of a period after each multiple of the period, so the
+* records linearized at period/8 hold a sample just before every rising edge.
+vclk clksrc 0 pulse(0 {vdd} {period/16} 200p 200p {period/2 - 200p} {period})
+rclk clksrc clk 50
+
+* REFERENCES
+vrefp refpsrc 0 0.8
+rrefp refpsrc vrefp 50
+vrefn refnsrc 0 0.4
+rrefn refnsrc vrefn 50
+vqrefp qrefpsrc 0 0.8
+rqrefp qrefpsrc vqrefp 50
+vqrefn qrefnsrc 0 0.4
+rqrefn qrefnsrc vqrefn 50
+vcm cmsrc 0 0.6
+rcm cmsrc vcm 50
+vcmx cmxsrc 0 0.3
+rcmx cmxsrc vcmx 50
+iib ibias 0 10u
+
+* INPUT
+vinp inpsrc 0 {0.6 + vin/2}
+rinp inpsrc inp 200
+vinn innsrc 0 {0.6 - vin/2}
+rinn innsrc inn 200
+
+* CHANNEL
+* Until the DAC logic is in the loop the element selects are the thermometer decisions.
+xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
++ q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
+
+.save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(vdd)
++ i(vsup) i(vclk) i(vrst) i(vrefp) i(vrefn) i(vqrefp) i(vqrefn) i(vcm) i(vcmx)
+.tran {period/8} {release + 292*period}
+
+.control
+run
+
+* POWER OVER THE COUNTED CLOCKS
+let period = 156.25n
+let settle_start = 2u + 0.1*period + 32*period
+let count_end = settle_start + 256*period
+let p_vsup = -v(vdd)*i(vsup)
+let p_vclk = -v(clksrc)*i(vclk)
+let p_vrst = -v(rstsrc)*i(vrst)
+let p_vrefp = -0.8*i(vrefp)
+let p_vrefn = -0.4*i(vrefn)
+let p_vqrefp = -0.8*i(vqrefp)
+let p_vqrefn = -0.4*i(vqrefn)
+let p_vcm = -0.6*i(vcm)
+let p_vcmx = -0.3*i(vcmx)
+meas tran avg_vsup avg p_vsup from=$&settle_start to=$&count_end
+meas tran avg_vclk avg p_vclk from=$&settle_start to=$&count_end
+meas tran avg_vrst avg p_vrst from=$&settle_start to=$&count_end
+meas tran avg_vrefp avg p_vrefp from=$&settle_start to=$&count_end
+meas tran avg_vrefn avg p_vrefn from=$&settle_start to=$&count_end
+meas tran avg_vqrefp avg p_vqrefp from=$&settle_start to=$&count_end
+meas tran avg_vqrefn avg p_vqrefn from=$&settle_start to=$&count_end
+meas tran avg_vcm avg p_vcm from=$&settle_start to=$&count_end
+meas tran avg_vcmx avg p_vcmx from=$&settle_start to=$&count_end
+echo "vsup $&avg_vsup" > supply.txt
+echo "vclk $&avg_vclk" >> supply.txt
+echo "vrst $&avg_vrst" >> supply.txt
+echo "vrefp $&avg_vrefp" >> supply.txt
+echo "vrefn $&avg_vrefn" >> supply.txt
+echo "vqrefp $&avg_vqrefp" >> supply.txt
+echo "vqrefn $&avg_vqrefn" >> supply.txt
+echo "vcm $&avg_vcm" >> supply.txt
+echo "vcmx $&avg_vcmx" >> supply.txt
+
+* DECISIONS BEFORE EACH RISING CLOCK EDGE
+linearize v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+set wr_vecnames
+set wr_singlescale
+wrdata codes.txt v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.endc
+.end

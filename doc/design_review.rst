@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand at the worst corners and reported only faults they could show. A second reading of the plan added cases D1 to D3. Each case below is kept with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - At ss_cold the summing node was reset on p2d, a few ns after the strobe, while a comparator may take up to 10 ns to resolve. A comparator 2 mV above its threshold then saw the reset level and latched low, which moves every threshold outward.
+     - blocks function at slow corners
+     - The strobe follows the fall of p1d, and the summer is reset on a late phase p2r from a delay chain that tracks the comparator, at least 12 ns after the strobe at ss_cold. p2r falls with p2d, so it also absorbs the kickback of the latch reset.
+     - rows quantizer_threshold_error and quantizer_reset_margin (bench quantizer, driven by clock_gen, every corner); bench clock_gen prints p2r after ckq; modulator at every corner
+   * - R2
+     - Ladder current through the 50 ohm source of shared DAC references shrank full scale by 0.3 % and moved the DC mean code by 0.31 %FS at tt.
+     - blocks model agreement
+     - The ladder has its own pins vqrefp and vqrefn and draws at most 5 uA.
+     - dc_error at every corner; ladder current in the quantizer report
+   * - R3
+     - In phase 1 the feedback factor of each integrator nearly doubles with the same load, so amplifiers sized for 60 deg in phase 2 kept only 30 to 50 deg.
+     - stability not shown
+     - The loop benches also run the hold state with its own load, judged by the rows ota1_hold_phase_margin and ota2_hold_phase_margin.
+     - ota1_loop and ota2_loop at every corner
+   * - R4
+     - The OTA inputs and the CMFB control node see only capacitors. A loop break from output to input put the PMOS pair at 0.6 V, where the bench gain collapses, and a plain 1 Tohm tie adds about 10 uV rms of noise.
+     - false failures of the gain and noise rows
+     - Noiseless 1 Tohm resistors tie the OTA inputs to vcmx and the CMFB node to its value after a short clocked transient at the same corner. Each bench prints the OTA input common mode.
+     - ota1_loop, ota2_loop, ota1_noise (input_cm_v)
+   * - R5
+     - A mean taken over a short window after overload is biased by the clipped integrator state by up to 2.4 %FS even in an ideal loop.
+     - test only
+     - Recovery is judged by x1 and x2 returning inside +-150 mV within 16 clocks.
+     - bench overload, a make target whose result is recorded in the datasheet
+   * - R6
+     - The noise budget left out comparator offsets, which at 10 mV sigma cost 2.7 dB of SQNR.
+     - margin of model_sndr
+     - The comparator is designed for 5 mV sigma while its row stays at 10 mV, and the model draws seven offsets from a fixed seed.
+     - comparator_offset_sigma at every corner; model_sndr once the model is built
+   * - D1
+     - The planned model draws no DAC capacitor mismatch. With sel equal to q and 0.1 % unit error, the element error is only 60 dB below a -6 dBFS tone and partly in band, yet model_sndr would pass with the DAC logic working, broken or absent.
+     - margin of model_sndr hidden
+     - The model will draw the unit-capacitor errors from the kit's mismatch data with fixed seeds, apply them through sel from the DAC logic, report the worst seed, and carry the term in the noise budget.
+     - model_sndr, not built yet (listed in signoff/pending)
+   * - D2
+     - The clock edge of the DAC pointer was not defined. Updating it on the rising clock edge, which also ends phase 2, can rotate sel while p2d still holds the DAC connected, so mismatch is no longer first-order shaped while the element count and dc_error stay right.
+     - mismatch shaping lost, no row sees it
+     - clk high is phase 1 and clk low is phase 2. The pointer must update on the falling clock edge, which ends phase 1, before ckq changes q, so sel changes only once per period and is stable from its settling until p2d falls. The channel bench will check that sel never moves in that interval.
+     - DAC logic, not built yet (listed in signoff/pending)
+   * - D3
+     - Model agreement compared unsigned errors. A transistor mean of 0.504 and a model mean of 0.496 both print 0.4 %, so the gap reads 0 although the means differ by 0.8 %FS.
+     - model_agreement passes falsely
+     - The channel's post script prints the signed mean level (mean_level) beside the unsigned error, and model_gap_pct will be 100 times the difference of the signed means, tested with errors of opposite sign.
+     - signed mean tested in tests/test_mean_code.py; model_gap_pct not built yet (listed in signoff/pending)
+
+The reviewers estimated the single-thread run time of the 300-clock channel transient at 8 to 40 minutes against a plan of 15. The measured figure is kept in the datasheet.
