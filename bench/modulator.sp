@@ -6,7 +6,8 @@ modulator channel, DC at half of full scale, from a supply ramp
 .param release=2u
 
 * SUPPLY AND RESET
-vsup vdd 0 pwl(0 0 1u {vdd})
+vsup supsrc 0 pwl(0 0 1u {vdd})
+rsup supsrc vdd 1
 vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
 rrst rstsrc rst 50
 
@@ -42,7 +43,7 @@ rinn innsrc inn 200
 xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 + q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
 
-.save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(vdd)
+.save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(supsrc)
 + i(vsup) i(vclk) i(vrst) i(vrefp) i(vrefn) i(vqrefp) i(vqrefn) i(vcm) i(vcmx)
 .tran {period/8} {release + 292*period}
 
@@ -53,7 +54,7 @@ run
 let period = 156.25n
 let settle_start = 2u + 0.1*period + 32*period
 let count_end = settle_start + 256*period
-let p_vsup = -v(vdd)*i(vsup)
+let p_vsup = -v(supsrc)*i(vsup)
 let p_vclk = -v(clksrc)*i(vclk)
 let p_vrst = -v(rstsrc)*i(vrst)
 let p_vrefp = -0.8*i(vrefp)

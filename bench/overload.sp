@@ -6,7 +6,8 @@ modulator channel, recovery from 1.25 times full scale
 .param overload_end='release + 64*period'
 
 * SUPPLY AND RESET
-vsup vdd 0 pwl(0 0 1u {vdd})
+vsup supsrc 0 pwl(0 0 1u {vdd})
+rsup supsrc vdd 1
 vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
 rrst rstsrc rst 50
 
