@@ -51,14 +51,12 @@ run
 let period = 156.25n
 let recovered = 2u + 64*period + 16*period
 let stop = recovered + 48*period
-let x1 = v(xdut.x1p) - v(xdut.x1n)
-let x2 = v(xdut.x2p) - v(xdut.x2n)
-meas tran x1_max max x1 from=$&recovered to=$&stop
-meas tran x1_min min x1 from=$&recovered to=$&stop
-meas tran x2_max max x2 from=$&recovered to=$&stop
-meas tran x2_min min x2 from=$&recovered to=$&stop
-let x1_peak_mv = 1000*max(abs(x1_max), abs(x1_min))
-let x2_peak_mv = 1000*max(abs(x2_max), abs(x2_min))
+let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
+let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran x1_peak max x1 from=$&recovered to=$&stop
+meas tran x2_peak max x2 from=$&recovered to=$&stop
+let x1_peak_mv = 1000*x1_peak
+let x2_peak_mv = 1000*x2_peak
 echo "x1_peak_mv = $&x1_peak_mv"
 echo "x2_peak_mv = $&x2_peak_mv"
 .endc

@@ -1,0 +1,86 @@
+comparator resolve time, 1 mV at vcm, both polarities
+.include ../design/comparator.sp
+.include ../design/ladder.sp
+
+.param period=156.25n
+.param vbig=10m vsmall=1m
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcms vcm 0 0.6
+vqp vqps 0 0.8
+rqp vqps vqrefp 50
+vqn vqns 0 0.4
+rqn vqns vqrefn 50
+xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
+
+* CLOCK PHASES
+* p1d falls at 78.875 ns and ckq rises 0.3 ns later in every cycle, as in the quantizer.
+vp1d p1ds 0 pulse(0 {vdd} 3.4n 0.2n 0.2n 75.175n {period})
+rp1d p1ds p1d 50
+vp1db p1dbs 0 pulse({vdd} 0 3.4n 0.2n 0.2n 75.175n {period})
+rp1db p1dbs p1db 50
+vckq ckqs 0 pulse(0 {vdd} 79.075n 0.2n 0.2n 77.175n {period})
+rckq ckqs ckq 50
+
+* SUMMING NODE
+* Cycles 1 to 4 present -vbig, +vsmall, +vbig, -vsmall, so q must move in cycles 2 and 4.
+* The node is released by a mid-rail switch on p1d and then held by the summer's 0.5 pF.
+vin ind 0 pwl(0 {-vbig} {period} {-vbig} {period+1n} {vsmall} {2*period} {vsmall} {2*period+1n} {vbig} {3*period} {vbig} {3*period+1n} {-vsmall})
+bsp spd 0 v = 0.6+0.5*v(ind)
+bsn snd 0 v = 0.6-0.5*v(ind)
+rsp spd spa 200
+rsn snd sna 200
+xnp sp p1d spa 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpp sp p1db spa vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnn sn p1d sna 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpn sn p1db sna vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhp sp 0 cap_cmim w=18.15u l=18.15u
+xhn sn 0 cap_cmim w=18.15u l=18.15u
+
+* DEVICE UNDER TEST AND THE OTHER SIX COMPARATORS
+vdut vdut 0 {vdd}
+xdut vdut 0 sp sn t4 t4 ckq q qb comparator
+xk1 vdd 0 sp sn t1 t7 ckq k1 kb1 comparator
+xk2 vdd 0 sp sn t2 t6 ckq k2 kb2 comparator
+xk3 vdd 0 sp sn t3 t5 ckq k3 kb3 comparator
+xk5 vdd 0 sp sn t5 t3 ckq k5 kb5 comparator
+xk6 vdd 0 sp sn t6 t2 ckq k6 kb6 comparator
+xk7 vdd 0 sp sn t7 t1 ckq k7 kb7 comparator
+
+* NEXT STAGE
+.subckt qload vdd a
+cw a 0 10f
+xn y a 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends qload
+xlq vdd q qload
+xlqb vdd qb qload
+
+.tran 0.05n {4*period}
+.csparam period={period}
+
+.control
+save v(q) v(qb) v(ckq) v(vdd) v(sp) v(sn) i(vdut)
+run
+let half = 0.5*v(vdd)[0]
+let t2 = period
+let t4 = 3*period
+meas tran tck2 when v(ckq)=$&half rise=1 from=$&t2
+meas tran tq2 when v(q)=$&half rise=1 from=$&tck2
+meas tran tck4 when v(ckq)=$&half rise=1 from=$&t4
+meas tran tq4 when v(q)=$&half fall=1 from=$&tck4
+let rise_ns = (tq2-tck2)*1e9
+let fall_ns = (tq4-tck4)*1e9
+let resolve_ns = rise_ns
+if fall_ns > rise_ns
+  let resolve_ns = fall_ns
+end
+meas tran idut avg i(vdut) from=$&t2 to=$&t4
+let power_uw = -idut*v(vdd)[0]*1e6
+echo "resolve_rise_ns = $&rise_ns"
+echo "resolve_fall_ns = $&fall_ns"
+echo "resolve_ns = $&resolve_ns"
+echo "comparator_power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,77 @@
+comparator input offset, binary search of the trip point
+.include ../design/comparator.sp
+.include ../design/ladder.sp
+
+.param vin=0
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vqp vqps 0 0.8
+rqp vqps vqrefp 50
+vqn vqns 0 0.4
+rqn vqns vqrefn 50
+xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
+
+* CLOCK PHASES
+* One strobe a trial: the node is released at 18 ns and strobed at 18.3 ns, after the latch has reset.
+vp1d p1ds 0 pwl(0 {vdd} 17.9n {vdd} 18.1n 0)
+rp1d p1ds p1d 50
+vp1db p1dbs 0 pwl(0 0 17.9n 0 18.1n {vdd})
+rp1db p1dbs p1db 50
+vckq ckqs 0 pwl(0 0 18.2n 0 18.4n {vdd})
+rckq ckqs ckq 50
+
+* SUMMING NODE
+vsp spd 0 {0.6+vin/2}
+vsn snd 0 {0.6-vin/2}
+rsp spd spa 200
+rsn snd sna 200
+xnp sp p1d spa 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpp sp p1db spa vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnn sn p1d sna 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpn sn p1db sna vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhp sp 0 cap_cmim w=18.15u l=18.15u
+xhn sn 0 cap_cmim w=18.15u l=18.15u
+
+* DEVICE UNDER TEST
+* Both threshold inputs sit on the middle tap, so the trip point is the offset itself.
+xdut vdd 0 sp sn t4 t4 ckq q qb comparator
+
+* NEXT STAGE
+.subckt qload vdd a
+cw a 0 10f
+xn y a 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends qload
+xlq vdd q qload
+xlqb vdd qb qload
+
+.tran 0.05n 40n
+
+.control
+save v(q) v(qb)
+* BINARY SEARCH
+* q high means the input beat the comparator's own threshold, so the trip point lies below.
+let lo = -40m
+let hi = 40m
+let step = 0
+while step < 13
+  let mid = 0.5*(lo+hi)
+  alterparam vin = $&mid
+  reset
+  run
+  let qdiff_t = v(q)-v(qb)
+  meas tran qdiff find qdiff_t at=39n
+  set qdec = $&qdiff
+  destroy all
+  if $qdec > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 500*(lo+hi)
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,149 @@
+quantizer thresholds and reset margin, slow ramp of y through the summer
+.include ../design/quantizer.sp
+.include ../design/clock_gen.sp
+
+.param period=156.25n
+.param nwarm=2
+.param nramp=100
+.param ymax=0.45
+.param x1d=0.015 x2d=-0.03
+.param yoff={2*x1d+0.5*x2d}
+.param tstart={nwarm*period}
+.param ttop={tstart+nramp*period}
+.param tstop={ttop+nramp*period+period}
+
+* SUPPLY AND REFERENCES
+vdd vdds 0 {vdd}
+rdd vdds vdd 1
+vcms vcms 0 0.6
+rcm vcms vcm 50
+vqp vqps 0 0.8
+rqp vqps vqrefp 50
+vqn vqns 0 0.4
+rqn vqns vqrefn 50
+
+* CLOCK PHASES
+* The clock generator makes every phase, loaded as in the channel where the quantizer does not load it.
+vclk clks 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
+rclk clks clk 50
+vrst rst 0 0
+xclock vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb ckq rstd rstdb clock_gen
+xlp1 p1 0 cap_cmim w=10u l=10u
+xlp1b p1b 0 cap_cmim w=10u l=10u
+xlp2 p2 0 cap_cmim w=10u l=10u
+xlp2b p2b 0 cap_cmim w=10u l=10u
+xlp1d p1d 0 cap_cmim w=14u l=14u
+xlp1db p1db 0 cap_cmim w=14u l=14u
+xlp2d p2d 0 cap_cmim w=16u l=16u
+xlp2db p2db 0 cap_cmim w=16u l=16u
+xlrst rstd 0 cap_cmim w=5.7u l=5.7u
+xlrstb rstdb 0 cap_cmim w=5.7u l=5.7u
+
+* SIGNAL
+* u ramps so that y = u + 2 x1 + 0.5 x2 runs from -ymax to +ymax and back, with x1 and x2 held off zero.
+vup ua 0 pwl(0 {0.6+(-ymax-yoff)/2} {tstart} {0.6+(-ymax-yoff)/2} {ttop} {0.6+(ymax-yoff)/2} {tstop} {0.6+(-ymax-yoff)/2-(ymax/nramp)})
+rdp ua up 200
+vun ub 0 pwl(0 {0.6-(-ymax-yoff)/2} {tstart} {0.6-(-ymax-yoff)/2} {ttop} {0.6-(ymax-yoff)/2} {tstop} {0.6-(-ymax-yoff)/2+(ymax/nramp)})
+rdn ub un 200
+vx1p x1a 0 {0.6+x1d/2}
+rx1p x1a x1p 200
+vx1n x1b 0 {0.6-x1d/2}
+rx1n x1b x1n 200
+vx2p x2a 0 {0.6+x2d/2}
+rx2p x2a x2p 200
+vx2n x2b 0 {0.6-x2d/2}
+rx2n x2b x2n 200
+
+* DEVICE UNDER TEST
+xq vdd 0 up un x1p x1n x2p x2n vcm vqrefp vqrefn p1d p1db p2r p2rb ckq q0 q1 q2 q3 q4 q5 q6 quantizer
+
+* NEXT STAGE
+.subckt qload vdd a
+cw a 0 10f
+xn y a 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends qload
+xl0 vdd q0 qload
+xl1 vdd q1 qload
+xl2 vdd q2 qload
+xl3 vdd q3 qload
+xl4 vdd q4 qload
+xl5 vdd q5 qload
+xl6 vdd q6 qload
+
+.tran 1n {tstop}
+.csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(ckq) v(p2r) v(p1d) v(vdd) v(ua) v(ub) v(x1a) v(x1b) v(x2a) v(x2b) v(xq.sp) v(xq.sn)
+run
+
+* SAMPLE INSTANTS
+* Cycle n samples y when p1d falls at ts0 + n period, and its decision shows at q before the next sample.
+let half = 0.5*v(vdd)[0]
+let y = v(ua)-v(ub)+2*(v(x1a)-v(x1b))+0.5*(v(x2a)-v(x2b))
+let dsum = v(xq.sp)-v(xq.sn)
+let lsb = 0.8/7
+meas tran ts0 when v(p1d)=$&half fall=1
+
+* TRANSITIONS
+* Up ramp: the first rise of q[k] after the ramp starts; down ramp: the first fall after the top.
+* A transition is placed halfway between the last sample on one side and the first on the other.
+let errmax = 0
+let marginmin = 1
+let bounces = 0
+let gainsum = 0
+foreach k 0 1 2 3 4 5 6
+  let ideal = ( 2 * $k - 6 )/7*0.4
+  meas tran tcr when v(q$k)=$&half rise=1 from=$&tstart
+  meas tran tcf when v(q$k)=$&half fall=1 from=$&ttop
+  meas tran tfirstfall when v(q$k)=$&half fall=1 from=$&tstart
+  if tfirstfall < ttop
+    let bounces = bounces + 1
+  end
+  foreach dir r f
+    let tc = tc$dir
+    let n = floor((tc-ts0)/period)
+    let ta = ts0+n*period
+    let tb = ta-period
+    meas tran ya find y at=$&ta
+    meas tran yb find y at=$&tb
+    let place = 0.5*(ya+yb)
+    let err = abs(place-ideal)/lsb
+    if err > errmax
+      let errmax = err
+    end
+    if abs(ideal) > 1m
+      let gainsum = gainsum + place/ideal
+    end
+    meas tran tp2r when v(p2r)=$&half rise=1 from=$&ta
+    let margin = tp2r-tc
+    if margin < marginmin
+      let marginmin = margin
+    end
+    echo "comparator $k $dir: transition at y = $&place V, ideal $&ideal V, p2r margin $&margin s"
+  end
+end
+
+* SUMMER GAIN
+* alpha is the held differential over y on the last sample of the up ramp, just before the strobe.
+let nlast = floor((ttop-ts0)/period)
+let tlast = ts0+nlast*period
+let ttrack = tlast-0.6e-9
+let thold = tlast+0.25e-9
+meas tran ylast find y at=$&tlast
+meas tran dtrack find dsum at=$&ttrack
+meas tran dhold find dsum at=$&thold
+let alpha_track = dtrack/ylast
+let alpha_hold = dhold/ylast
+let gain_error_pct = 100*(gainsum/12-1)
+let threshold_error_lsb = errmax
+let p2r_margin_ns = marginmin*1e9
+echo "alpha_track = $&alpha_track"
+echo "alpha_hold = $&alpha_hold"
+echo "threshold_gain_error_pct = $&gain_error_pct"
+echo "bounces = $&bounces"
+echo "threshold_error_lsb = $&threshold_error_lsb"
+echo "p2r_margin_ns = $&p2r_margin_ns"
+.endc
+.end
