@@ -20,7 +20,10 @@ bench:
 overload:
 	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) -j 1
 
-test: pytest signoff pending
+# The open items are printed whatever the verdict, and a failed sign-off still fails the target.
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,12 +3,15 @@ modulator channel, DC at half of full scale, from a supply ramp
 
 .param period=156.25n
 .param vin=0.2
-.param release=1.25u
+.param release=1.875u
 
 * SUPPLY AND RESET
-vsup supsrc 0 pwl(0 0 0.5u {vdd})
+* A 0.5 us ramp stopped ss_cold with a time step too small at vdd, so the supply rises in 1 us
+* behind 1 ohm with 1 nF of decoupling at the pin.
+vsup supsrc 0 pwl(0 0 1u {vdd})
 rsup supsrc vdd 1
-vrst rstsrc 0 pwl(0 0 0.5u {vdd} {release} {vdd} {release + 200p} 0)
+csup vdd 0 1n
+vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
 rrst rstsrc rst 50
 
 * CLOCK
@@ -43,11 +46,12 @@ rinn innsrc inn 200
 xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 + q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
 
-* Trapezoidal integration at reltol 1e-3 runs this transient about 3.5 times faster than
-* the configuration's gear at 1e-4, and the decisions it counts are digital.
-.option method=trap reltol=1e-3
+* Gear at reltol 1e-3 runs this transient about twice as fast as the configuration's 1e-4.
+* A 1 Tohm shunt on every node helps it through the supply ramp. Trapezoidal integration
+* stopped there with a time step too small at vdd.
+.option method=gear reltol=1e-3 rshunt=1e12
 
-.save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(supsrc)
+.save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(supsrc) v(clksrc) v(rstsrc)
 + i(vsup) i(vclk) i(vrst) i(vrefp) i(vrefn) i(vqrefp) i(vqrefn) i(vcm) i(vcmx)
 .tran {period/8} {release + 292*period}
 
@@ -56,7 +60,7 @@ run
 
 * POWER OVER THE COUNTED CLOCKS
 let period = 156.25n
-let settle_start = 1.25u + 0.1*period + 32*period
+let settle_start = 1.875u + 0.1*period + 32*period
 let count_end = settle_start + 256*period
 let p_vsup = -v(supsrc)*i(vsup)
 let p_vclk = -v(clksrc)*i(vclk)

@@ -2,12 +2,13 @@ modulator channel, recovery from 1.25 times full scale
 .include ../design/dsm_core.sp
 
 .param period=156.25n
-.param release=2u
+.param release=1.875u
 .param overload_end='release + 64*period'
 
 * SUPPLY AND RESET
 vsup supsrc 0 pwl(0 0 1u {vdd})
 rsup supsrc vdd 1
+csup vdd 0 1n
 vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
 rrst rstsrc rst 50
 
@@ -43,13 +44,16 @@ rinn innsrc inn 200
 xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 + q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
 
+* Same solver settings as the channel bench, for the same reason.
+.option method=gear reltol=1e-3 rshunt=1e12
+
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .tran {period/8} {overload_end + 64*period}
 
 .control
 run
 let period = 156.25n
-let recovered = 2u + 64*period + 16*period
+let recovered = 1.875u + 64*period + 16*period
 let stop = recovered + 48*period
 let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
