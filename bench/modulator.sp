@@ -6,8 +6,8 @@ modulator channel, DC at half of full scale, from a supply ramp
 .param release=1.875u
 
 * SUPPLY AND RESET
-* A 0.5 us ramp stopped ss_cold with a time step too small at vdd, so the supply rises in 1 us
-* behind 1 ohm with 1 nF of decoupling at the pin.
+* The supply rises in 1 us behind 1 ohm, with 1 nF of decoupling at the pin, because a 0.5 us
+* ramp stopped ss_cold with a time step too small at vdd.
 vsup supsrc 0 pwl(0 0 1u {vdd})
 rsup supsrc vdd 1
 csup vdd 0 1n

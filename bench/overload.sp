@@ -6,9 +6,10 @@ modulator channel, recovery from 1.25 times full scale
 .param overload_end='release + 64*period'
 
 * SUPPLY AND RESET
+* The supply pin is driven directly. Behind 1 ohm, with or without decoupling, ngspice stopped
+* with a time step too small at vdd, during the ramp or at a clock edge.
 vsup supsrc 0 pwl(0 0 1u {vdd})
-rsup supsrc vdd 1
-csup vdd 0 1n
+vpin supsrc vdd 0
 vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
 rrst rstsrc rst 50
 
@@ -52,16 +53,42 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 
 .control
 run
+
+* STATES AT THE END OF EACH PHASE 1
+* x1 and x2 are read where the summer samples them, half a period after each clock period starts,
+* because the integrator outputs move through phase 2 while they settle.
 let period = 156.25n
-let recovered = 1.875u + 64*period + 16*period
-let stop = recovered + 48*period
-let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
-let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1_peak max x1 from=$&recovered to=$&stop
-meas tran x2_peak max x2 from=$&recovered to=$&stop
+let start = 1.875u + 64*period
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let last_outside = -1
+let x1_peak = 0
+let x2_peak = 0
+let clock = 0
+while clock < 64
+  let when = start + clock*period + period/2
+  meas tran x1_now find x1 at=$&when
+  meas tran x2_now find x2 at=$&when
+  if abs(x1_now) > 0.15 | abs(x2_now) > 0.15
+    let last_outside = clock
+  end
+  if clock >= 16 & abs(x1_now) > x1_peak
+    let x1_peak = abs(x1_now)
+  end
+  if clock >= 16 & abs(x2_now) > x2_peak
+    let x2_peak = abs(x2_now)
+  end
+  let clock = clock + 1
+end
+let recovery_clocks = last_outside + 1
 let x1_peak_mv = 1000*x1_peak
 let x2_peak_mv = 1000*x2_peak
+echo "recovery_clocks = $&recovery_clocks"
 echo "x1_peak_mv = $&x1_peak_mv"
 echo "x2_peak_mv = $&x2_peak_mv"
+linearize v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+set wr_vecnames
+set wr_singlescale
+wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 .end

@@ -76,6 +76,10 @@ These spans come from the clock_gen bench on the schematic at ff_hot and ss_cold
 
 RESULTS_TABLE
 
+## Corner crossings
+
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. The quantizer, offset and channel benches were not run at the crossings.
+
 ## Noise and power budgets
 
 The noise budget of the plan assumed 10 uV rms of ota1 noise from 1 to 100 kHz. The first cut reaches 19 to 24 uV rms (ota1_noise, .noise estimate on the schematic), inside the 30 uV limit, which costs about 1.5 dB of the predicted 71.7 dB SNR. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise.

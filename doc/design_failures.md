@@ -15,6 +15,14 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Slow p2r edge.** The end of the delay chain drove the output NAND directly (311 ps at tt). Two sharpening inverters were added.
 - **p2r chain too slow.** With L = 1 um the chain gave 20 ns at ss_cold. It uses L = 0.5 um inverters loaded by MIM caps (13.2 ns).
 
+## Quantizer
+
+- **Summing node collapsed at the strobe.** sp and sn fell from 0.67 V to 0.2 V and the transitions came out of order. Once p1d opens, the plates of one side float together, so only about 30 fF of comparator gates held the node, not the 0.9 pF first assumed. The summer has 0.5 pF of MIM from sp and from sn to vss, which lowers its gain from about 0.25 to 0.168 and moves the ladder's end resistors from 9.5 to 13 core units.
+- **Held value jumped about 20 % when p1d opened.** The bottom-plate switches inject signal-dependent charge onto floating plates. The switches were narrowed to 0.3 um and 0.6 um for each 125 fF unit and scaled with their capacitor, so every input sees the same gain, and the ladder ratio absorbs the rest.
+- **Hysteresis of about 0.2 LSB from the latch reset.** The reset kick depended on the last decision, and p2r opens only about 0.7 ns after ckq falls, so the kick was frozen onto the summing node. PMOS equalizers across the branch and latch nodes, gated by ckq, remove it.
+- **Hysteresis from the SR latch, and 1 mV not resolved at ss_cold.** The NAND latch loaded the two latch nodes differently depending on its stored state. Two inverters on each side now isolate it, the first switching near 0.4 V.
+- **Slow ladder common-mode recovery.** A strobe kicks every tap the same way, and the taps recover through the end resistors into all seven tap caps in 35 to 40 ns, which leaves them about 15 mV high when y is sampled. It is harmless because each comparator subtracts a tap pair. The single-tap time constant still meets 10 ns.
+
 ## Amplifiers and integrators
 
 - **Bias cell singular.** The rppd body of the bias filter went to a ground net that the cell does not have. The body is tied to vdd.
@@ -23,3 +31,12 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Integrators latched at a rail.** The p-side summing node of both integrators was wired to the non-inverting input, which closes a positive loop. The inputs were swapped.
 - **DC point of the AC benches.** Gate leakage of about 0.3 nS on the OTA inputs pulled a node held only by 1 Tohm to 0.52 V. Every capacitive node now gets the DC level its switches enforce through a very large inductor, and the noiseless 1 Tohm ties to vcmx stay.
 - **Loop noise was not amplifier noise.** With the inputs closed in the loop, the gate leakage shot noise was integrated by Cint as 1/f^2 noise. ota1_noise measures the amplifier's input noise with its inputs AC-shorted to vcmx while the network loads the outputs. ngspice's own integrated total was also wrong here, so the bench integrates the spectrum itself.
+
+## Channel
+
+- **Channel transient too slow.** With the configuration's gear integration at reltol 1e-4, 3.5 us of the channel took 4.6 minutes, so the 300-clock run would take about an hour. The channel and overload benches use gear at reltol 1e-3, about twice as fast.
+- **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). The cause is not yet found, so dc_error is not measured at those corners and stays open. The channel bench keeps 1 ohm and 1 nF at the supply pin, the overload bench drives the pin directly.
+
+## Loop behaviour
+
+- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and x2 still reaches 150 to 220 mV now and then with the -6 dBFS tone that follows. The criterion of recovery within 16 clocks is missed. The cause is not yet known. The channel at half of full scale settles normally, and the larger-than-ideal x2 swing points at the loop gain around the quantizer, whose summer gain is lower than planned.
