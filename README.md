@@ -18,7 +18,29 @@ The datasheet (doc/datasheet.md) gives the loop, the blocks, the ports, the timi
 
 ## Results
 
-RESULTS_TABLE
+Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clone, as CI runs it (2026-12-23), on the schematic with the kit's devices and estimated wire loads, at the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. Rows marked open are listed in signoff/pending with their reason.
+
+| Row | Limit | Worst value | Corner | Netlist |
+|---|---|---|---|---|
+| comparator_resolve_time | <= 10 ns | 1.17 ns | ss_cold | schematic |
+| comparator_offset_sigma | <= 10 mV | 5.73 mV (sigma of 30 seeds) | ff_hot at 1.08 V | schematic |
+| ota1_dc_gain | >= 60 dB | 63.5 dB | ss_hot | schematic |
+| ota1_phase_margin | >= 60 deg | 63.0 deg | ff_hot | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 53.2 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 74.4 deg | ss_cold | schematic |
+| ota2_dc_gain | >= 60 dB | 62.6 dB | ss_hot | schematic |
+| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 61.7 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 82.4 deg | ss_cold | schematic |
+| ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS (mean level 0.5000) | tt | schematic |
+| dc_error | <= 0.5 %FS | not measured at ss_cold, ss_hot, ff_hot (open) | tt only | schematic |
+| power | <= 700 uW | 322.9 uW | tt | schematic |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.072 LSB | ss_cold | schematic |
+| quantizer_reset_margin (own) | >= 1 ns | 6.77 ns | ff_hot | schematic |
+| clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
+| model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
+| dwa_* rows | as locked | not built (open) |  | logic |
 
 ## Use
 

@@ -74,7 +74,33 @@ These spans come from the clock_gen bench on the schematic at ff_hot and ss_cold
 
 ## Results
 
-RESULTS_TABLE
+Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clone, as CI runs it (2026-12-23), on the schematic with the kit's devices and estimated wire loads, at the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. Rows marked open are listed in signoff/pending with their reason.
+
+| Row | Limit | Worst value | Corner | Netlist |
+|---|---|---|---|---|
+| comparator_resolve_time | <= 10 ns | 1.17 ns | ss_cold | schematic |
+| comparator_offset_sigma | <= 10 mV | 5.73 mV (sigma of 30 seeds) | ff_hot at 1.08 V | schematic |
+| ota1_dc_gain | >= 60 dB | 63.5 dB | ss_hot | schematic |
+| ota1_phase_margin | >= 60 deg | 63.0 deg | ff_hot | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 53.2 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 74.4 deg | ss_cold | schematic |
+| ota2_dc_gain | >= 60 dB | 62.6 dB | ss_hot | schematic |
+| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 61.7 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 82.4 deg | ss_cold | schematic |
+| ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS (mean level 0.5000) | tt | schematic |
+| dc_error | <= 0.5 %FS | not measured at ss_cold, ss_hot, ff_hot (open) | tt only | schematic |
+| power | <= 700 uW | 322.9 uW | tt | schematic |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.072 LSB | ss_cold | schematic |
+| quantizer_reset_margin (own) | >= 1 ns | 6.77 ns | ff_hot | schematic |
+| clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
+| model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
+| dwa_* rows | as locked | not built (open) |  | logic |
+
+## Overload
+
+The overload bench drives 1.25 times full scale for 64 clocks and then a -6 dBFS tone at 20.7 kHz, and reads x1 and x2 at the end of each phase 1, where the summer samples them. At tt on the schematic (`make overload CORNER=tt`) they swing up to 290 mV for about 20 clocks after the overload, and with the tone they still reach 193 mV (x1) and 223 mV (x2) after clock 16, the last excursion beyond +-150 mV at clock 62. Recovery inside +-150 mV within 16 clocks is therefore not shown, and the item stays open. The other corners were not run.
 
 ## Corner crossings
 
@@ -88,4 +114,4 @@ Comparator offset sigma is 4.5 to 5.7 mV over 30 seeds at the summing node, near
 
 ## Run time
 
-RUN_TIME
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs. At tt it took 31 minutes on one thread when run alone (`signoff sim signoff/dsm.toml modulator --corner tt`, an earlier version of the bench with a 0.5 us ramp) and 33 minutes inside the sign-off run of the results above, beside other benches. That is twice the 15 minutes planned. The configuration's gear integration at reltol 1e-4 would take about an hour, so the bench sets gear at reltol 1e-3. Trapezoidal integration was faster again but stopped with a time step too small. The other ways tried to shorten it were a shorter ramp and reset, which saved about a minute. The quantizer bench with the clock generator takes about 25 minutes at each corner.

@@ -39,4 +39,4 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 
 ## Loop behaviour
 
-- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and x2 still reaches 150 to 220 mV now and then with the -6 dBFS tone that follows. The criterion of recovery within 16 clocks is missed. The cause is not yet known. The channel at half of full scale settles normally, and the larger-than-ideal x2 swing points at the loop gain around the quantizer, whose summer gain is lower than planned.
+- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. The cause is not yet known. The channel at half of full scale settles normally, and the larger-than-ideal x2 swing points at the loop gain around the quantizer, whose summer gain is lower than planned.
