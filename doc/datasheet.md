@@ -102,6 +102,16 @@ Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clon
 
 The overload bench drives 1.25 times full scale for 64 clocks and then a -6 dBFS tone at 20.7 kHz, and reads x1 and x2 at the end of each phase 1, where the summer samples them. At tt on the schematic (`make overload CORNER=tt`) they swing up to 290 mV for about 20 clocks after the overload, and with the tone they still reach 193 mV (x1) and 223 mV (x2) after clock 16, the last excursion beyond +-150 mV at clock 62. Recovery inside +-150 mV within 16 clocks is therefore not shown, and the item stays open. The other corners were not run.
 
+## Plots
+
+The plots are written by scripts/plot_datasheet.py from the records of two runs on the schematic: the switch bench at ss_cold (`make bench BENCH=switch_ron CORNER=ss_cold`) and the channel at tt in the sign-off run of the results above.
+
+![Switch on-resistance at ss_cold](img/switch_ron.png)
+
+The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and at L = 0.5 um near 8 kohm, which is why every mid-rail switch uses L = 0.5 um.
+
+![Channel output levels at tt](img/channel_codes.png)
+
 ## Corner crossings
 
 Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. The quantizer, offset and channel benches were not run at the crossings.
