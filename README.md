@@ -14,7 +14,7 @@ rawley-flash is a baseband delta-sigma modulator IP on IHP SG13G2 for the I and 
    clk --> clock_gen: p1, p1d, p2, p2d, ckq, p2r ---+
 ```
 
-The datasheet (doc/datasheet.md) gives the loop, the blocks, the ports, the timing and the budgets.
+The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the budgets.
 
 ## Results
 

@@ -38,7 +38,7 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
 
-The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 rather than the 0.26 first planned, and the ladder's end resistors are 13 core units instead of 9.5. The comparators subtract tap pairs, so a common kick of the ladder cancels.
+The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned, and the ladder's end resistors are 13 core units instead of 9.5. The comparators subtract tap pairs, so a common kick of the ladder cancels.
 
 ## Ports of dsm_core
 
@@ -70,7 +70,7 @@ Until the data-weighted averaging logic is in the loop, sel[k] is tied to q[k].
 | ckq falls | with p2 |
 | p2r falls | with p2d |
 
-These spans come from the clock_gen bench on the schematic at ff_hot and ss_cold (and ss_hot for the longest p2r delay). The data-weighted averaging pointer, once built, must advance on the falling clock edge, which ends phase 1, so that sel changes once a period and holds from its settling until p2d falls.
+These spans come from the clock_gen bench on the schematic (`make bench BENCH=clock_gen CORNER=...` at each of the four corners), ff_hot giving the short ends and ss_cold or ss_hot the long ones. The data-weighted averaging pointer, once built, must advance on the falling clock edge, which ends phase 1, so that sel changes once a period and holds from its settling until p2d falls.
 
 ## Results
 
@@ -118,9 +118,9 @@ Each block's shortest bench was also run once, outside CI, at five crossings tha
 
 ## Noise and power budgets
 
-The noise budget of the plan assumed 10 uV rms of ota1 noise from 1 to 100 kHz. The first cut reaches 19 to 24 uV rms (ota1_noise, .noise estimate on the schematic), inside the 30 uV limit, which costs about 1.5 dB of the predicted 71.7 dB SNR. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise.
+The noise budget of the plan assumed 10 uV rms of ota1 noise from 1 to 100 kHz. The first cut reaches 19 to 24 uV rms (ota1_noise in the sign-off run above, a .noise estimate on the schematic), inside the 30 uV limit, which costs about 1.5 dB of the predicted 71.7 dB SNR. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise.
 
-Comparator offset sigma is 4.5 to 5.7 mV over 30 seeds at the summing node, near the 5 mV design target. Because the summer's gain is 0.168, that is about 0.22 LSB referred to y.
+Comparator offset sigma is 4.5 to 5.7 mV over 30 seeds at the summing node (sign-off run above), near the 5 mV design target. Because the summer's gain is 0.168, that is about 0.22 LSB referred to y.
 
 ## Run time
 
