@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while designing, with its cause and fix. Corners are those of the sign-off configuration.
+Each failure met while designing, with its cause and fix. Corners are those of the sign-off configuration. Every figure here is from the schematic, as the block stood at the time: from the bench named in the note (or, for the amplifiers, ota1_loop and ota1_noise, for the clock generator, clock_gen, and for the quantizer, quantizer and comparator_delay) run by `signoff sim` at the corner given, or, for the channel notes, from copies of the modulator deck that signoff wrote, run directly in ngspice with the one change described.
 
 ## Switches
 
