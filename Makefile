@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff pending modulator bench overload clean
+.PHONY: all test pytest signoff pending modulator bench layout dc_inputs overload overload_reference crossings clean
 
 all: modulator
 
@@ -16,9 +17,26 @@ modulator:
 bench:
 	$(SIGNOFF) sim signoff/dsm.toml $(BENCH) --corner $(CORNER) -j 1
 
-# Records too long for CI
+# RECORDS OUTSIDE CI
+# Each writes its reports under build/records; doc/records.md keeps the figures.
+CROSSINGS := ff_low_hot,ss_high_cold,ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs
+
+dc_inputs:
+	$(SIGNOFF) sim signoff/dsm.toml modulator --corner tt --at vin=-0.3,0.05,0.3 -j 3 --out build/records/dc_inputs
+
 overload:
-	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) -j 1
+	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) -j 1 --out build/records/overload_$(CORNER)
+
+overload_reference:
+	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) --at overload_v=0 -j 1 --out build/records/overload_reference_$(CORNER)
+
+crossings:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml quantizer comparator_offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings_quantizer
+	$(SIGNOFF) sim signoff/crossings/crossings.toml modulator --corner ff_low_hot,ss_high_cold -j 2 --out build/records/crossings_modulator
+
+# Drawn leaves of the quantizer, into build/gds
+layout:
+	$(PYTHON_EXE) layout/flash.py
 
 # The open items are printed whatever the verdict, and a failed sign-off still fails the target.
 test: pytest

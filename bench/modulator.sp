@@ -1,39 +1,9 @@
 modulator channel, DC at half of full scale, from a supply ramp
 .include ../design/dsm_core.sp
+.include channel_sources.inc
 
-.param period=156.25n
 .param vin=0.2
-.param release=1.875u
-
-* SUPPLY AND RESET
-* The supply rises in 1 us behind 1 ohm, with 1 nF of decoupling at the pin, because a 0.5 us
-* ramp stopped ss_cold with a time step too small at vdd.
-vsup supsrc 0 pwl(0 0 1u {vdd})
-rsup supsrc vdd 1
-csup vdd 0 1n
-vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
-rrst rstsrc rst 50
-
-* CLOCK
-* Rising edges sit a sixteenth of a period after each multiple of the period, so the
-* records linearized at period/8 hold a sample just before every rising edge.
-vclk clksrc 0 pulse(0 {vdd} {period/16} 200p 200p {period/2 - 200p} {period})
-rclk clksrc clk 50
-
-* REFERENCES
-vrefp refpsrc 0 0.8
-rrefp refpsrc vrefp 50
-vrefn refnsrc 0 0.4
-rrefn refnsrc vrefn 50
-vqrefp qrefpsrc 0 0.8
-rqrefp qrefpsrc vqrefp 50
-vqrefn qrefnsrc 0 0.4
-rqrefn qrefnsrc vqrefn 50
-vcm cmsrc 0 0.6
-rcm cmsrc vcm 50
-vcmx cmxsrc 0 0.3
-rcmx cmxsrc vcmx 50
-iib ibias 0 10u
+.csparam vin={vin}
 
 * INPUT
 vinp inpsrc 0 {0.6 + vin/2}
@@ -53,7 +23,11 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 
 .save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(supsrc) v(clksrc) v(rstsrc)
 + i(vsup) i(vclk) i(vrst) i(vrefp) i(vrefn) i(vqrefp) i(vqrefn) i(vcm) i(vcmx)
-.tran {period/8} {release + 292*period}
+
+* The step is capped at 1 ns. Without the cap, gear stretched its step to 7 to 20 ns late in
+* each quiet phase, and at some rising clock edges the first step after that never converged,
+* down to 1e-20 s (time step too small at vdd, 15.32 us into ss_hot, 16.88 us into ss_cold).
+.tran {period/8} {release + 292*period} 0 1n
 
 .control
 run
@@ -80,6 +54,7 @@ meas tran avg_vqrefp avg p_vqrefp from=$&settle_start to=$&count_end
 meas tran avg_vqrefn avg p_vqrefn from=$&settle_start to=$&count_end
 meas tran avg_vcm avg p_vcm from=$&settle_start to=$&count_end
 meas tran avg_vcmx avg p_vcmx from=$&settle_start to=$&count_end
+echo "$&vin" > dc_input.txt
 echo "vsup $&avg_vsup" > supply.txt
 echo "vclk $&avg_vclk" >> supply.txt
 echo "vrst $&avg_vrst" >> supply.txt

@@ -1,43 +1,17 @@
 modulator channel, recovery from 1.25 times full scale
 .include ../design/dsm_core.sp
+.include channel_sources.inc
 
-.param period=156.25n
-.param release=1.875u
 .param overload_end='release + 64*period'
-
-* SUPPLY AND RESET
-* The supply pin is driven directly. Behind 1 ohm, with or without decoupling, ngspice stopped
-* with a time step too small at vdd, during the ramp or at a clock edge.
-vsup supsrc 0 pwl(0 0 1u {vdd})
-vpin supsrc vdd 0
-vrst rstsrc 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 200p} 0)
-rrst rstsrc rst 50
-
-* CLOCK
-vclk clksrc 0 pulse(0 {vdd} {period/16} 200p 200p {period/2 - 200p} {period})
-rclk clksrc clk 50
-
-* REFERENCES
-vrefp refpsrc 0 0.8
-rrefp refpsrc vrefp 50
-vrefn refnsrc 0 0.4
-rrefn refnsrc vrefn 50
-vqrefp qrefpsrc 0 0.8
-rqrefp qrefpsrc vqrefp 50
-vqrefn qrefnsrc 0 0.4
-rqrefn qrefnsrc vqrefn 50
-vcm cmsrc 0 0.6
-rcm cmsrc vcm 50
-vcmx cmxsrc 0 0.3
-rcmx cmxsrc vcmx 50
-iib ibias 0 10u
+.param overload_v=0.25
 
 * INPUT
 * 0.5 V differential (1.25 times full scale) until overload_end, then a -6 dBFS tone at 20.7 kHz.
-vstepp inpstep 0 pwl(0 0.25 {overload_end} 0.25 {overload_end + 1n} 0)
+* With overload_v=0 the same tone follows 64 clocks of zero input, as the reference run.
+vstepp inpstep 0 pwl(0 {overload_v} {overload_end} {overload_v} {overload_end + 1n} 0)
 vtonep inpsrc inpstep sin(0.6 0.1 20.703k {overload_end})
 rinp inpsrc inp 200
-vstepn innstep 0 pwl(0 -0.25 {overload_end} -0.25 {overload_end + 1n} 0)
+vstepn innstep 0 pwl(0 {-overload_v} {overload_end} {-overload_v} {overload_end + 1n} 0)
 vtonen innsrc innstep sin(0.6 -0.1 20.703k {overload_end})
 rinn innsrc inn 200
 
@@ -45,11 +19,11 @@ rinn innsrc inn 200
 xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 + q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
 
-* Same solver settings as the channel bench, for the same reason.
+* Same solver settings and step cap as the channel bench, for the same reasons.
 .option method=gear reltol=1e-3 rshunt=1e12
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {period/8} {overload_end + 64*period}
+.tran {period/8} {overload_end + 64*period} 0 1n
 
 .control
 run

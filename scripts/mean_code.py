@@ -97,15 +97,33 @@ def read_power(path):
     return total
 
 
+def read_dc_input(path, full_scale):
+    """Ideal mean level of a DC input, from the file of one number in volts that the bench writes."""
+    words = Path(path).read_text().split()
+    if len(words) != 1:
+        raise RecordError(f"{path}: expected one DC input in volts")
+    try:
+        volts = float(words[0])
+    except ValueError:
+        raise RecordError(f"{path}: {words[0]} is not a number") from None
+    if not math.isfinite(volts) or abs(volts) > full_scale:
+        raise RecordError(f"{path}: {words[0]} V is not inside full scale")
+    return volts / full_scale
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="wrdata file with time, clk, rst and q0 to q6")
     parser.add_argument("supply", help="one line a source: name and average delivered power in W")
-    parser.add_argument("--target", type=float, required=True, help="ideal mean level, in units of full scale")
+    ideal = parser.add_mutually_exclusive_group(required=True)
+    ideal.add_argument("--target", type=float, help="ideal mean level, in units of full scale")
+    ideal.add_argument("--dc-input", help="file holding the bench's DC input in volts")
+    parser.add_argument("--full-scale", type=float, default=0.4, help="differential full scale in volts")
     parser.add_argument("--settle", type=int, default=32)
     parser.add_argument("--count", type=int, default=256)
     args = parser.parse_args(argv)
     try:
+        target = args.target if args.dc_input is None else read_dc_input(args.dc_input, args.full_scale)
         codes, bubbles = decisions(read_table(args.codes), args.codes)
         level = mean_level(codes, args.settle, args.count)
         power = read_power(args.supply)
@@ -113,8 +131,8 @@ def main(argv=None):
         print(f"mean_code: {error}", file=sys.stderr)
         return 1
     print(f"mean_level = {level:.6f}")
-    print(f"dc_error_signed_pct = {100 * (level - args.target):.4f}")
-    print(f"dc_error_pct = {100 * abs(level - args.target):.4f}")
+    print(f"dc_error_signed_pct = {100 * (level - target):.4f}")
+    print(f"dc_error_pct = {100 * abs(level - target):.4f}")
     print(f"bubbles = {bubbles}")
     print(f"power_uw = {power * 1e6:.3f}")
     return 0

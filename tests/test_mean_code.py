@@ -106,6 +106,38 @@ def test_signed_error_keeps_its_sign(tmp_path):
     assert "dc_error_pct = 35.7143" in below.stdout
 
 
+def test_dc_input_sets_the_target_with_its_sign(tmp_path):
+    record = write_record(tmp_path / "codes.txt", [5, 5, 5, 6] * 73)
+    (tmp_path / "plus.txt").write_text("0.2\n")
+    (tmp_path / "minus.txt").write_text("-0.2\n")
+    plus = run_main(tmp_path, record, "--dc-input", str(tmp_path / "plus.txt"))
+    minus = run_main(tmp_path, record, "--dc-input", str(tmp_path / "minus.txt"))
+    assert plus.returncode == minus.returncode == 0
+    assert "dc_error_pct = 0.0000" in plus.stdout
+    assert "dc_error_signed_pct = 100.0000" in minus.stdout
+
+
+def test_dc_input_uses_the_full_scale(tmp_path):
+    record = write_record(tmp_path / "codes.txt", [5, 5, 5, 6] * 73)
+    (tmp_path / "input.txt").write_text("0.2\n")
+    half = run_main(tmp_path, record, "--dc-input", str(tmp_path / "input.txt"), "--full-scale", "0.8")
+    assert "dc_error_signed_pct = 25.0000" in half.stdout
+
+
+@pytest.mark.parametrize("text", ["", "0.2 0.1\n", "volts\n", "0.5\n", "nan\n"])
+def test_broken_dc_input_fails(tmp_path, text):
+    (tmp_path / "input.txt").write_text(text)
+    record = write_record(tmp_path / "codes.txt", [5] * 300)
+    done = run_main(tmp_path, record, "--dc-input", str(tmp_path / "input.txt"))
+    assert done.returncode != 0
+    assert "dc_error_pct" not in done.stdout
+
+
+def test_missing_dc_input_fails(tmp_path):
+    done = run_main(tmp_path, write_record(tmp_path / "codes.txt", [5] * 300), "--dc-input", str(tmp_path / "absent.txt"))
+    assert done.returncode != 0
+
+
 # POWER
 
 def test_power_is_the_sum_in_either_order(tmp_path):
