@@ -27,8 +27,10 @@ dc_inputs:
 overload:
 	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) -j 1 --out build/records/overload_$(CORNER)
 
+# The path gains are fitted on the reference alone, because a clipped integrator is no linear loop.
 overload_reference:
 	$(SIGNOFF) sim signoff/dsm.toml overload --corner $(CORNER) --at overload_v=0 -j 1 --out build/records/overload_reference_$(CORNER)
+	python3 scripts/path_gains.py build/records/overload_reference_$(CORNER)/spec/overload/$(CORNER)_overload_v_0.0/states.txt
 
 crossings:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml quantizer comparator_offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings_quantizer

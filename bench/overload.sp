@@ -22,8 +22,10 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 * Same solver settings and step cap as the channel bench, for the same reasons.
 .option method=gear reltol=1e-3 rshunt=1e12
 
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {period/8} {overload_end + 64*period} 0 1n
+.save v(clk) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xquant.sp) v(xdut.xquant.sn)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+* The print step of period/32 puts record samples 5 ns either side of each clock edge.
+.tran {period/32} {overload_end + 64*period} 0 1n
 
 .control
 run
@@ -60,9 +62,9 @@ let x2_peak_mv = 1000*x2_peak
 echo "recovery_clocks = $&recovery_clocks"
 echo "x1_peak_mv = $&x1_peak_mv"
 echo "x2_peak_mv = $&x2_peak_mv"
-linearize v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(clk) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xquant.sp) v(xdut.xquant.sn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 set wr_vecnames
 set wr_singlescale
-wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata states.txt v(clk) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xquant.sp) v(xdut.xquant.sn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .endc
 .end
