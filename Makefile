@@ -33,8 +33,8 @@ overload_reference:
 	python3 scripts/path_gains.py build/records/overload_reference_$(CORNER)/spec/overload/$(CORNER)_overload_v_0.0/states.txt
 
 crossings:
-	$(SIGNOFF) sim signoff/crossings/crossings.toml quantizer comparator_offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings_quantizer
-	$(SIGNOFF) sim signoff/crossings/crossings.toml modulator --corner ff_low_hot,ss_high_cold -j 2 --out build/records/crossings_modulator
+	$(SIGNOFF) sim signoff/records/crossings.toml quantizer comparator_offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings_quantizer
+	$(SIGNOFF) sim signoff/records/crossings.toml modulator --corner ff_low_hot,ss_high_cold -j 2 --out build/records/crossings_modulator
 
 # Drawn leaves of the quantizer, into build/gds
 layout:
