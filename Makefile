@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff pending modulator bench layout dc_inputs overload overload_reference crossings clean
+.PHONY: all test pytest signoff pending modulator bench layout dc_inputs overload overload_reference crossings ota_mismatch clean
 
 all: modulator
 
@@ -36,6 +36,10 @@ crossings:
 	$(SIGNOFF) sim signoff/records/crossings.toml quantizer comparator_offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings_quantizer
 	$(SIGNOFF) sim signoff/records/crossings.toml modulator --corner ff_low_hot,ss_high_cold -j 2 --out build/records/crossings_modulator
 
+# The amplifier rows carry no samples, so the per-sample figures are read from each run's log.
+ota_mismatch:
+	$(SIGNOFF) sim signoff/dsm.toml ota1_loop ota2_loop --corner ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/records/ota_mismatch
+
 # Drawn leaves of the quantizer, into build/gds
 layout:
 	$(PYTHON_EXE) layout/flash.py
@@ -48,7 +52,7 @@ test: pytest
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status

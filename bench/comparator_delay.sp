@@ -1,6 +1,7 @@
 comparator resolve time, 1 mV at vcm, both polarities
 .include ../design/comparator.sp
 .include ../design/ladder.sp
+.include ../design/summer.sp
 
 .param period=156.25n
 .param vbig=10m vsmall=1m
@@ -22,10 +23,12 @@ vp1db p1dbs 0 pulse({vdd} 0 3.4n 0.2n 0.2n 75.175n {period})
 rp1db p1dbs p1db 50
 vckq ckqs 0 pulse(0 {vdd} 79.075n 0.2n 0.2n 77.175n {period})
 rckq ckqs ckq 50
+vp2r p2r 0 0
+vp2rb p2rb 0 {vdd}
 
 * SUMMING NODE
 * Cycles 1 to 4 present -vbig, +vsmall, +vbig, -vsmall, so q must move in cycles 2 and 4.
-* The node is released by a mid-rail switch on p1d and then held by the summer's 0.5 pF.
+* The node is released by a mid-rail switch on p1d and then held by the summer, its inputs at vcm, and the comparator gates.
 vin ind 0 pwl(0 {-vbig} {period} {-vbig} {period+1n} {vsmall} {2*period} {vsmall} {2*period+1n} {vbig} {3*period} {vbig} {3*period+1n} {-vsmall})
 bsp spd 0 v = 0.6+0.5*v(ind)
 bsn snd 0 v = 0.6-0.5*v(ind)
@@ -35,8 +38,13 @@ xnp sp p1d spa 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpp sp p1db spa vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnn sn p1d sna 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpn sn p1db sna vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhp sp 0 cap_cmim w=18.15u l=18.15u
-xhn sn 0 cap_cmim w=18.15u l=18.15u
+rdp vcm up 200
+rdn vcm un 200
+rx1p vcm x1p 200
+rx1n vcm x1n 200
+rx2p vcm x2p 200
+rx2n vcm x2n 200
+xsum vdd 0 up un x1p x1n x2p x2n vcm p1d p1db p2r p2rb sp sn summer
 
 * DEVICE UNDER TEST AND THE OTHER SIX COMPARATORS
 vdut vdut 0 {vdd}

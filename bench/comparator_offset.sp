@@ -1,11 +1,14 @@
 comparator input offset, binary search of the trip point
 .include ../design/comparator.sp
 .include ../design/ladder.sp
+.include ../design/summer.sp
 
 .param vin=0
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vcms vcms 0 0.6
+rcm vcms vcm 50
 vqp vqps 0 0.8
 rqp vqps vqrefp 50
 vqn vqns 0 0.4
@@ -20,6 +23,8 @@ vp1db p1dbs 0 pwl(0 0 17.9n 0 18.1n {vdd})
 rp1db p1dbs p1db 50
 vckq ckqs 0 pwl(0 0 18.2n 0 18.4n {vdd})
 rckq ckqs ckq 50
+vp2r p2r 0 0
+vp2rb p2rb 0 {vdd}
 
 * SUMMING NODE
 vsp spd 0 {0.6+vin/2}
@@ -30,8 +35,16 @@ xnp sp p1d spa 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpp sp p1db spa vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnn sn p1d sna 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpn sn p1db sna vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhp sp 0 cap_cmim w=18.15u l=18.15u
-xhn sn 0 cap_cmim w=18.15u l=18.15u
+
+* SUMMER LOAD
+* The summer, with its inputs at vcm, holds the node as in the channel once p1d opens.
+rdp vcms up 200
+rdn vcms un 200
+rx1p vcms x1p 200
+rx1n vcms x1n 200
+rx2p vcms x2p 200
+rx2n vcms x2n 200
+xsum vdd 0 up un x1p x1n x2p x2n vcm p1d p1db p2r p2rb sp sn summer
 
 * DEVICE UNDER TEST
 * Both threshold inputs sit on the middle tap, so the trip point is the offset itself.
@@ -52,10 +65,11 @@ xlqb vdd qb qload
 save v(q) v(qb)
 * BINARY SEARCH
 * q high means the input beat the comparator's own threshold, so the trip point lies below.
+* 10 steps over +-40 mV leave 0.08 mV of resolution.
 let lo = -40m
 let hi = 40m
 let step = 0
-while step < 13
+while step < 10
   let mid = 0.5*(lo+hi)
   alterparam vin = $&mid
   reset

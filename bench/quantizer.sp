@@ -4,7 +4,7 @@ quantizer thresholds and reset margin, slow ramp of y through the summer
 
 .param period=156.25n
 .param nwarm=2
-.param nramp=100
+.param nramp=50
 .param ymax=0.45
 .param x1d=0.015 x2d=-0.03
 .param yoff={2*x1d+0.5*x2d}

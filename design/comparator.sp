@@ -46,13 +46,4 @@ xm18 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm19 qb rb n2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm20 n2 q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-xcw1 tail vss cparasitic c=2f
-xcw2 dl vss cparasitic c=2f
-xcw3 dr vss cparasitic c=2f
-xcw4 on vss cparasitic c=2f
-xcw5 op vss cparasitic c=2f
-xcw6 q vss cparasitic c=2f
-xcw7 qb vss cparasitic c=2f
-
 .ends comparator

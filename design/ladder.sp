@@ -1,8 +1,8 @@
 .subckt ladder vqrefp vqrefn vss t1 t2 t3 t4 t5 t6 t7
 
 * LOWER END RESISTOR
-* Each end resistor is 13 units in series, the same rppd unit as a core segment, so the threshold gain is a count.
-* Re/R = 13 matches the gain of the summer as the comparators see it after kickback, 7/34 against 0.206 measured.
+* Each end resistor is 11 units in series, the same rppd unit as a core segment, so the threshold gain is a count.
+* Re/R = 11 is fitted in the loop, where 13 gave a quantizer gain of 1.107 and a slow ramp through the summer had shown none.
 xr1 vqrefn el1 vss rppd w=1u l=10u b=0 ; 2.6 kohm unit, 1u wide for matching
 xr2 el1 el2 vss rppd w=1u l=10u b=0
 xr3 el2 el3 vss rppd w=1u l=10u b=0
@@ -13,9 +13,7 @@ xr7 el6 el7 vss rppd w=1u l=10u b=0
 xr8 el7 el8 vss rppd w=1u l=10u b=0
 xr9 el8 el9 vss rppd w=1u l=10u b=0
 xr10 el9 el10 vss rppd w=1u l=10u b=0
-xr11 el10 el11 vss rppd w=1u l=10u b=0
-xr12 el11 el12 vss rppd w=1u l=10u b=0
-xr13 el12 t0 vss rppd w=1u l=10u b=0
+xr11 el10 t0 vss rppd w=1u l=10u b=0
 
 * CORE SEGMENTS AND TAPS
 xr14 t0 t1 vss rppd w=1u l=10u b=0
@@ -38,9 +36,7 @@ xr28 eh6 eh7 vss rppd w=1u l=10u b=0
 xr29 eh7 eh8 vss rppd w=1u l=10u b=0
 xr30 eh8 eh9 vss rppd w=1u l=10u b=0
 xr31 eh9 eh10 vss rppd w=1u l=10u b=0
-xr32 eh10 eh11 vss rppd w=1u l=10u b=0
-xr33 eh11 eh12 vss rppd w=1u l=10u b=0
-xr34 eh12 vqrefp vss rppd w=1u l=10u b=0
+xr32 eh10 vqrefp vss rppd w=1u l=10u b=0
 
 * TAP DECOUPLING
 xc1 t1 vss cap_cmim w=11.5u l=11.5u ; 0.2 pF absorbs the kickback of two comparator gates

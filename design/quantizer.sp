@@ -20,5 +20,7 @@ xc7 vdd vss sp sn t7 t1 ckq q6 qb6 comparator
 
 * WIRE LOADS
 xcw1 ckq vss cparasitic c=20f ; strobe line along seven comparators
+xcw2 sp vss cparasitic c=10f ; summing node route to seven comparators
+xcw3 sn vss cparasitic c=10f
 
 .ends quantizer

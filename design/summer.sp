@@ -62,18 +62,4 @@ xmr7p sp p2rb vcm vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmr8 sn p2r vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr8p sn p2rb vcm vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-xcw1 sp vss cparasitic c=10f ; route to seven comparators
-xcw2 sn vss cparasitic c=10f
-xcw3 bup vss cparasitic c=2f
-xcw4 b1p vss cparasitic c=2f
-xcw5 b2p vss cparasitic c=2f
-xcw6 bun vss cparasitic c=2f
-xcw7 b1n vss cparasitic c=2f
-xcw8 b2n vss cparasitic c=2f
-xcw9 p1d vss cparasitic c=5f
-xcw10 p1db vss cparasitic c=5f
-xcw11 p2r vss cparasitic c=5f
-xcw12 p2rb vss cparasitic c=5f
-
 .ends summer

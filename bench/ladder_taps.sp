@@ -1,0 +1,58 @@
+ladder tap error against the ideal unit ratio
+.include ../design/ladder.sp
+
+* Units in each end resistor and in the core string, as drawn in design/ladder.sp
+.param end_units=11 core_units=8
+
+* REFERENCES
+vqp vqps 0 0.8
+rqp vqps vqrefp 50
+vqn vqns 0 0.4
+rqn vqns vqrefn 50
+xdut vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
+
+.op
+.csparam end_units={end_units}
+.csparam core_units={core_units}
+
+.control
+save v(vqrefp) v(vqrefn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+run
+let units = 2*end_units + core_units
+let span = v(vqrefp) - v(vqrefn)
+let segment = span/units
+let worst = 0
+let k = 1
+while k < core_units
+  let ideal = v(vqrefn) + (end_units + k)*segment
+  let tap = v(t1)
+  if k = 2
+    let tap = v(t2)
+  end
+  if k = 3
+    let tap = v(t3)
+  end
+  if k = 4
+    let tap = v(t4)
+  end
+  if k = 5
+    let tap = v(t5)
+  end
+  if k = 6
+    let tap = v(t6)
+  end
+  if k = 7
+    let tap = v(t7)
+  end
+  let error = abs(tap - ideal)/segment*100
+  if error > worst
+    let worst = error
+  end
+  let k = k + 1
+end
+let segment_mv = segment*1000
+let tap_error_pct = worst
+echo "segment_mv = $&segment_mv"
+echo "tap_error_pct = $&tap_error_pct"
+.endc
+.end

@@ -1,0 +1,97 @@
+quantizer offset referred to the summer input, binary search of the trip point in u
+.include ../design/summer.sp
+.include ../design/ladder.sp
+.include ../design/comparator.sp
+
+.param vin=0
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcms vcms 0 0.6
+rcm vcms vcm 50
+vqp vqps 0 0.8
+rqp vqps vqrefp 50
+vqn vqns 0 0.4
+rqn vqns vqrefn 50
+xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
+
+* CLOCK PHASES
+* One sample a trial, in the channel's order. A first strobe while p2r holds the node at vcm leaves the
+* comparators as a decision leaves them, so the reset kick at the fall of ckq, 1 ns before p2r opens, is included.
+* p1d then tracks for 35 ns, ckq strobes 0.3 ns after p1d opens, and p2r resets the summer 12 ns after the strobe.
+* The summer settles in well under 35 ns, so the channel's 75 ns of tracking is not simulated.
+* q is read 33 ns after the strobe, so a near-metastable trial still ends at a rail.
+vp2r p2rs 0 pwl(0 {vdd} 12n {vdd} 12.2n 0 60.3n 0 60.5n {vdd})
+rp2r p2rs p2r 50
+vp2rb p2rbs 0 pwl(0 0 12n 0 12.2n {vdd} 60.3n {vdd} 60.5n 0)
+rp2rb p2rbs p2rb 50
+vp1d p1ds 0 pwl(0 0 13n 0 13.2n {vdd} 48n {vdd} 48.2n 0)
+rp1d p1ds p1d 50
+vp1db p1dbs 0 pwl(0 {vdd} 13n {vdd} 13.2n 0 48n 0 48.2n {vdd})
+rp1db p1dbs p1db 50
+vckq ckqs 0 pwl(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0 48.3n 0 48.5n {vdd})
+rckq ckqs ckq 50
+
+* SIGNAL
+* x1 and x2 sit at vcm, so y is u alone.
+vup ua 0 {0.6+vin/2}
+rdp ua up 200
+vun ub 0 {0.6-vin/2}
+rdn ub un 200
+rx1p vcms x1p 200
+rx1n vcms x1n 200
+rx2p vcms x2p 200
+rx2n vcms x2n 200
+
+* SUMMER AND COMPARATORS
+* The middle comparator is measured, and the other six load the summing node as in the channel.
+xsum vdd 0 up un x1p x1n x2p x2n vcm p1d p1db p2r p2rb sp sn summer
+xdut vdd 0 sp sn t4 t4 ckq q qb comparator
+xk1 vdd 0 sp sn t1 t7 ckq k1 kb1 comparator
+xk2 vdd 0 sp sn t2 t6 ckq k2 kb2 comparator
+xk3 vdd 0 sp sn t3 t5 ckq k3 kb3 comparator
+xk5 vdd 0 sp sn t5 t3 ckq k5 kb5 comparator
+xk6 vdd 0 sp sn t6 t2 ckq k6 kb6 comparator
+xk7 vdd 0 sp sn t7 t1 ckq k7 kb7 comparator
+xwq ckq 0 cparasitic c=20f ; strobe line, as in the quantizer
+
+* NEXT STAGE
+.subckt qload vdd a
+cw a 0 10f
+xn y a 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends qload
+xlq vdd q qload
+xlqb vdd qb qload
+
+.tran 0.5n 82n
+
+.control
+save v(q) v(qb)
+
+* BINARY SEARCH
+* q high means u beat the comparator's threshold, so the trip point lies below.
+* 13 steps over +-256 mV leave 0.0625 mV of resolution.
+let lo = -256m
+let hi = 256m
+let step = 0
+while step < 13
+  let mid = 0.5*(lo+hi)
+  alterparam vin = $&mid
+  reset
+  run
+  let qdiff_t = v(q)-v(qb)
+  meas tran qdiff find qdiff_t at=81.9n
+  set qdec = $&qdiff
+  destroy all
+  if $qdec > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 500*(lo+hi)
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -35,8 +35,18 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 ## Channel
 
 - **Channel transient too slow.** With the configuration's gear integration at reltol 1e-4, 3.5 us of the channel took 4.6 minutes, so the 300-clock run would take about an hour. The channel and overload benches use gear at reltol 1e-3, about twice as fast.
-- **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). The cause is not yet found, so dc_error is not measured at those corners and stays open. The channel bench keeps 1 ohm and 1 nF at the supply pin, the overload bench drives the pin directly.
+- **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). Writing out every accepted time point of a stopped run at ss_hot showed that each stop followed gear stretching its step to the 19.5 ns print step in a quiet phase. Both channel decks now cap the step at 1 ns, and the channel ran through at every corner (doc/records.md, Channel through every corner). Both decks also share one include for their sources, with 1 ohm and 1 nF at the supply pin.
 
 ## Loop behaviour
 
 - **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. The cause is not yet known. The channel at half of full scale settles normally, and the larger-than-ideal x2 swing points at the loop gain around the quantizer, whose summer gain is lower than planned.
+
+## Layout
+
+The notes below come from the leaf configurations (`signoff run signoff/comparator.toml`, `ladder.toml` and `summer.toml`) on the drawn and extracted cells.
+
+- **Comparator that never decided, even at 10 mV.** The first drawing was one row with one track per net and every riser at one edge, so the wiring loaded the two sides unequally (14.8 fF from on to vdd against 5.6 fF from op). That alone is an offset above 10 mV. The comparator is now two mirror halves.
+- **A single crossing of each pair left 0.3 fF of imbalance.** With one net of a pair on Metal3 and the other on Metal4, the extracted comparator missed -1 mV after +10 mV at ff_hot. Each pair now crosses the axis twice with the layers swapped, and the extracted pairs match within 0.05 fF.
+- **Reordered tracks.** Separating on from op by reordering tracks put dl next to on and on next to sp, and the comparator missed at every corner. The order was restored.
+- **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
+- **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.
