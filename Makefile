@@ -18,7 +18,7 @@ bench:
 	$(SIGNOFF) sim signoff/dsm.toml $(BENCH) --corner $(CORNER) -j 1
 
 # RECORDS OUTSIDE CI
-# Each writes its reports under build/records; doc/records.md keeps the figures.
+# Each writes its reports under build/records, and the Records note in doc/ keeps the figures.
 CROSSINGS := ff_low_hot,ss_high_cold,ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs
 
 dc_inputs:

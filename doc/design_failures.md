@@ -23,6 +23,17 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Hysteresis from the SR latch, and 1 mV not resolved at ss_cold.** The NAND latch loaded the two latch nodes differently depending on its stored state. Two inverters on each side now isolate it, the first switching near 0.4 V.
 - **Slow ladder common-mode recovery.** A strobe kicks every tap the same way, and the taps recover through the end resistors into all seven tap caps in 35 to 40 ns, which leaves them about 15 mV high when y is sampled. It is harmless because each comparator subtracts a tap pair. The single-tap time constant still meets 10 ns.
 
+## Quantizer offset
+
+These come from quantizer_offset, quantizer and comparator_delay on the schematic, run by `signoff sim` at the corner named.
+
+- **Larger input devices raised the sensitivity.** At 8u/2u the input devices' gate capacitance steps up at the strobe and divides the held sum, so the offset at the summer input only fell from about 36 to 27 mV at tt.
+- **Summing node kicked after p2r opened.** A trial comparator with a tail that is never switched off and 12u/2u inputs, on a summer of 94 fF units with no hold capacitors, reached 8.6 mV at tt. In the quantizer bench every threshold collapsed to y = 0 (3.0 LSB). At the end of a decision the large input devices sit in triode, and when ckq falls the reset pulls their drains up and their channel charge kicks sp and sn up by about 0.25 V about 1 ns before p2r opens. The trial was withdrawn.
+- **The first offset deck missed that kick.** Each trial began in reset, so the reset kick of the channel was missing. The deck now strobes once before the measured cycle.
+- **Sign check with an unequal tap pair.** Putting (t4, t3) on the device under test left t3 with three gates and t4 with one, and the search ran to the edge of its range. The sign check uses a series source instead.
+- **Quantizer bench operating point at ss_cold.** It failed with a ramp span (ymax) of 0.4 V and converges with 0.45 V, which stays.
+- **Quantizer gain of 1.107 in the loop.** With 13-unit ladder ends the slow ramp of the quantizer bench placed every threshold within 0.06 LSB, but the thresholds fitted from the channel's own decisions were spaced 0.90 LSB apart, and x2 swung to 153 mV against the planned 114 mV. The cause of the difference between the two benches is not found. The ends are now 11 units, fitted in the loop (Records, section Loop coefficients and overload).
+
 ## Amplifiers and integrators
 
 - **Bias cell singular.** The rppd body of the bias filter went to a ground net that the cell does not have. The body is tied to vdd.
@@ -30,12 +41,18 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Phase margin 58.9 deg at ff_hot.** The nulling resistor was raised from 1.6 to 6.2 kohm (63.0 deg).
 - **Integrators latched at a rail.** The p-side summing node of both integrators was wired to the non-inverting input, which closes a positive loop. The inputs were swapped.
 - **DC point of the AC benches.** Gate leakage of about 0.3 nS on the OTA inputs pulled a node held only by 1 Tohm to 0.52 V. Every capacitive node now gets the DC level its switches enforce through a very large inductor, and the noiseless 1 Tohm ties to vcmx stay.
+- **Transient fallback in the AC benches.** The CMFB clock pulses of the benches' clocked transient began with both phases low, so the switched-capacitor CMFB nodes floated at its operating point. The clocks now start in phase 2, and noiseless ties hold g1 and cmfb for the first 2 ns.
+- **Operating points with a plain Newton start.** For one ss_cold mismatch sample, 16 of 21 small common-mode offsets fell back to a transient solve. The benches set `noopiter` (straight to gmin stepping) and reset before each operating point, and no run falls back any more.
+- **Choke paths opened with 1e15 ohm.** The sources in those paths fell below the pivot tolerance. They are opened with 1 Tohm, and the input chokes got the series resistor they lacked, which had shorted the inputs to vcmx in the transient.
+- **Common-mode loop operating point changed with the probe state.** Switching a resistor between 1e15 and 1e-3 ohm changed the DC circuit. The resistor is fixed, and the forcing goes through a capacitor switched between 1e-21 F and 1 F.
+- **Operating point about 11 mV off the clocked levels.** The ideal switched-capacitor DC relations put the output common mode about 11 mV away from the clocked transient at tt. The offsets measured in the transient now enter the DC paths, and each bench prints op_deviation_mv.
+- **Stale copies of the summer in the amplifier benches.** Their copies had wider switches and no hold capacitors, which understated ota1's hold-phase margin by about 3 deg at tt. The benches now instantiate the networks and the summer themselves.
 - **Loop noise was not amplifier noise.** With the inputs closed in the loop, the gate leakage shot noise was integrated by Cint as 1/f^2 noise. ota1_noise measures the amplifier's input noise with its inputs AC-shorted to vcmx while the network loads the outputs. ngspice's own integrated total was also wrong here, so the bench integrates the spectrum itself.
 
 ## Channel
 
 - **Channel transient too slow.** With the configuration's gear integration at reltol 1e-4, 3.5 us of the channel took 4.6 minutes, so the 300-clock run would take about an hour. The channel and overload benches use gear at reltol 1e-3, about twice as fast.
-- **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). Writing out every accepted time point of a stopped run at ss_hot showed that each stop followed gear stretching its step to the 19.5 ns print step in a quiet phase. Both channel decks now cap the step at 1 ns, and the channel ran through at every corner (doc/records.md, Channel through every corner). Both decks also share one include for their sources, with 1 ohm and 1 nF at the supply pin.
+- **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). Writing out every accepted time point of a stopped run at ss_hot showed that each stop followed gear stretching its step to the 19.5 ns print step in a quiet phase. Both channel decks now cap the step at 1 ns, and the channel ran through at every corner (Records, section Channel through every corner). Both decks also share one include for their sources, with 1 ohm and 1 nF at the supply pin.
 
 ## Loop behaviour
 

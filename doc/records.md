@@ -18,3 +18,50 @@ The channel and overload decks now cap the step at 1 ns (the fourth argument of 
 The four runs shared the eight cores with up to five other simulations, so their wall times are upper bounds.
 
 The cap is an accuracy setting, so we compared every decision of the whole tt run with and without it, on the previous design. Both runs gave 291 decisions after reset with no bubble and a mean level of exactly 0.5000 over the counted 256 clocks. The first 21 decisions agree, and after that the two sequences drift apart in phase (151 of 291 decisions differ), as two runs of a noise-shaping loop do after any small change of a held state. The mean, which the row judges, did not move. Without the cap the run took 26.5 min on the same loaded machine, so the cap costs about 10 %.
+
+A trial quantizer that was later withdrawn (Records, section Quantizer offset) stopped the overload reference run at tt at 15.25 us even with the cap, 4 ns after a strobe, again at node vdd. The cap cures the stops of the landed design, but it is a bench setting and not a proof that every circuit will run through.
+
+## Run time
+
+Single-thread wall times on this machine, with other simulations sharing the cores, so they are upper bounds.
+
+| Bench | Before | After | What changed |
+|---|---|---|---|
+| modulator, tt | 26.5 min | 29.2 min | 1 ns step cap (channel section above) |
+| quantizer, one corner | about 25 min (earlier datasheet, not rerun) | 9.4 to 9.7 min | 50 clocks a ramp instead of 100, so the transitions are placed to 0.079 LSB |
+| comparator_offset, one sample | about 7 s | 7 to 8 s | 10 bisection steps over +-40 mV (0.08 mV) instead of 13, and the real summer as the load |
+| quantizer_offset, 30 samples at tt | new | 15 min | 13 bisection steps over +-256 mV (0.06 mV) |
+| ota1_loop, ota2_loop, ota1_noise, one corner | not timed | 50 s, 17 to 20 s, 57 to 61 s | shared networks, operating points without the transient fallback |
+
+The whole sign-off run was not timed before these changes. Its wall time after them is in the section Sign-off run below.
+
+## Quantizer offset
+
+The quantizer's offset referred to the summer input, with the real summer and the middle comparator on (t4, t4), is 35.5 mV sigma at tt over 30 seeds (`signoff sim signoff/dsm.toml quantizer_offset --corner tt -j 1`, schematic), against the 12 mV of our own row, so the row stays open. A 5 mV step on one device of each class, at tt without mismatch, moved the offset at the summer input by these factors:
+
+| Device | mV at the input per mV | Share of the variance with the kit's mismatch data |
+|---|---|---|
+| sp or sn input, 8u/0.5u | 7.06 | 851 mV^2 for both input pairs |
+| tap input, 8u/0.5u | 7.89 | (in the line above) |
+| latch NMOS, 2u/0.2u | 2.55 | 495 mV^2 |
+| latch PMOS, 2u/0.2u | 0.31 | 2 mV^2 |
+
+The sum predicts 36.7 mV, and 8 and 30 seeds measured 35.8 and 35.5 mV. The attempts so far, each on the schematic at tt:
+
+1. Input devices of 8u/2u. The offset fell only to about 27 mV, because the larger gate capacitance steps up at the strobe and divides the held sum (the slopes rose to 11.1 and 13.1).
+2. A tail that is never switched off, 12u/2u and 10u/2u inputs, an 8u/1u latch, summer units of 94 fF with no hold capacitors and 15-unit ladder ends. The offset reached 8.6 mV at tt, 8.8 mV at ss_cold, 8.2 mV at ss_hot and 9.7 mV at ff_hot (30, 30, 29 and 10 seeds, on an earlier version of the offset deck that started each trial in reset). The quantizer bench then failed at tt with every threshold at y = 0, because the reset kick reached the unheld summing node before p2r opened, and the change was withdrawn.
+
+A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS input sizing with Cu = 250 fF and a hold capacitor. Reaching 12 mV needs a structural change: a comparator reset that completes while p2r still holds the node, PMOS inputs, or a summer of twice the capacitance. A third attempt has not been made.
+
+## Amplifier cross pair under mismatch
+
+`make ota_mismatch` runs ota1_loop and ota2_loop with 30 fixed-seed samples at ss_cold and ff_hot on the schematic. The amplifier rows carry no samples, so signoff judges the nominal run and prints the range of the samples, and the per-sample figures below were read from the runs' logs. These runs used the summer and comparator schematics with their estimated wire loads, before the leaves were drawn.
+
+| Bench, corner | DC gain | Phase margin | Hold phase margin | CM phase margin |
+|---|---|---|---|---|
+| ota1_loop, ss_cold | 65.15 to 65.83 dB | 76.65 to 77.44 deg | 66.54 to 70.32 deg | 72.22 to 75.18 deg |
+| ota1_loop, ff_hot | 65.19 to 65.70 dB | 62.78 to 63.46 deg | 53.56 to 54.21 deg | 100.8 to 101.3 deg |
+| ota2_loop, ss_cold | 64.37 to 65.41 dB | 98.25 to 99.98 deg | 79.06 to 80.70 deg | 80.47 to 83.02 deg |
+| ota2_loop, ff_hot | 65.25 to 66.09 dB | 79.66 to 80.21 deg | 62.59 to 63.55 deg | 105.2 to 105.7 deg |
+
+No sample latched (the sign of the DC gain stayed positive in each), none fell back to a transient operating point, and every sample met every row. The closest is ota1's phase margin at ff_hot, 62.78 deg against 60, so the amplifiers were not changed.
