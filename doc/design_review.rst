@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand at the worst corners and reported only faults they could show. A second reading of the plan added cases D1 to D3. Each case below is kept with its fix and the run that covers it.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand at the worst corners and reported only faults they could show. A second reading of the plan added cases D1 to D3, and a reading of the first channel added cases E1 to E8. Each case below is kept with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,5 +57,45 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - model_agreement passes falsely
      - The channel's post script prints the signed mean level (mean_level) beside the unsigned error, and model_gap_pct will be 100 times the difference of the signed means, tested with errors of opposite sign.
      - signed mean tested in tests/test_mean_code.py; model_gap_pct not built yet (listed in signoff/pending)
+   * - E1
+     - A sign-off run stopped the channel with a time step too small at node vdd, at a rising clock edge, at ss_cold, ss_hot and ff_hot, and at tt for two other DC inputs, so dc_error held for one input at one corner.
+     - blocks dc_error
+     - The channel and overload decks cap the step at 1 ns. Every stop followed a quiet phase in which gear had stretched its step to the 19.5 ns print step.
+     - dc_error at every corner in CI; make dc_inputs at tt (vin -0.3, 0.05 and 0.3 V); Records, section Channel through every corner
+   * - E2
+     - The channel took 31 to 33 minutes on one thread and the quantizer bench 25 minutes a corner, against a CI aim of 30 minutes for everything.
+     - CI time
+     - The quantizer bench ramps over 50 clocks instead of 100 and the offset search takes 10 steps instead of 13. The channel cannot be shortened by count without leaving its 32 settling and 256 counted clocks, and its step cap adds about 10 %.
+     - Records, sections Run time and Sign-off run
+   * - E3
+     - With the summer's gain at 0.168, the comparator's 5.7 mV offset is about 34 mV referred to the modulator input, and a behavioural loop with that offset predicts 66.5 dB for the worst of eight draws.
+     - margin of model_sndr gone
+     - Our own row quantizer_input_offset (at most 12 mV sigma, 30 seeds, every corner) measures it through the real summer and the middle comparator. It reads 35.5 mV at tt and is not met after two attempts.
+     - quantizer_input_offset, listed in signoff/pending; Records, section Quantizer offset
+   * - E4
+     - The overload bench read x1 and x2 of 193 and 223 mV after clock 16, against the 114 mV of the ideal loop.
+     - loop coefficients not shown
+     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain falls to 0.773 and x2 peaks at 177 mV, which is open (loop_quantizer_gain in signoff/pending).
+     - make overload_reference and make overload at tt and ss_cold; Records, section Loop coefficients and overload
+   * - E5
+     - The amplifier benches carried their own copies of the integrator networks and of the summer, so a change of the array, the summer or a switch left them stale (the copied summer understated ota1's hold margin by about 3 deg).
+     - rows judged on a stale load
+     - Each integrator is an amplifier and a network subcircuit, the DAC array is one unit subcircuit instantiated seven times a side, and the benches instantiate the networks and the real summer. The channel decks share one include for their sources.
+     - ota1_loop, ota2_loop, ota1_noise at every corner; flattened device lists of the old and new integrators compared by netgen
+   * - E6
+     - The cross-coupled pair that raises both amplifiers' gain had never been run with mismatch.
+     - possible latch-up of an amplifier
+     - 30 fixed-seed samples at ss_cold and ff_hot. No sample latched and every sample met every row, the closest being ota1's phase margin of 62.78 deg at ff_hot.
+     - make ota_mismatch; Records, section Amplifier cross pair under mismatch
+   * - E7
+     - The quantizer, offset and channel benches had not been run at the corner crossings.
+     - corners not closed
+     - The quantizer bench and one nominal offset sample at five crossings, and the channel at two, are make targets with recorded results.
+     - make crossings; Records, section Corner crossings
+   * - E8
+     - The operating points of the AC and noise benches converged only through ngspice's transient fallback, so the gain, margins and noise rested on a point that might float.
+     - rows 3 and 4 on an unsure point
+     - The benches reach their operating points by gmin stepping from a reset, with DC paths that carry the offsets of the clocked transient, and print op_deviation_mv, the worst distance from the clocked levels at the amplifier inputs, outputs and CMFB nodes (at most 6.5 mV nominal, at ff_hot).
+     - ota1_loop, ota2_loop, ota1_noise at every corner
 
-The reviewers estimated the single-thread run time of the 300-clock channel transient at 8 to 40 minutes against a plan of 15. The measured figure is kept in the datasheet.
+The reviewers estimated the single-thread run time of the 300-clock channel transient at 8 to 40 minutes against a plan of 15. The measured figures are kept in the Records note.

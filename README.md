@@ -51,7 +51,15 @@ On a fresh machine with the kit in $PDK_ROOT, ngspice and signoff on the PATH (`
 | `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, printing the mean code error and power (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
-`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner, and `make overload CORNER=tt` runs the overload recovery bench, which takes too long for CI.
+`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner, and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
+
+| Target | Run |
+|---|---|
+| `make dc_inputs` | the channel at tt for DC inputs of -0.3, 0.05 and 0.3 V |
+| `make overload CORNER=tt` | 1.25 times full scale for 64 clocks, then a -6 dBFS tone, with the recovery of x1 and x2 |
+| `make overload_reference CORNER=tt` | the same tone without the overload, and the loop's path gains fitted from it |
+| `make ota_mismatch` | both amplifier loop benches with 30 fixed-seed samples at ss_cold and ff_hot |
+| `make crossings` | the quantizer, offset and channel benches at the corner crossings of signoff/records |
 
 ## Sign-off
 
@@ -63,7 +71,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 |---|---|
 | design/ | one subcircuit a file |
 | bench/ | ngspice testbenches, one for each row and a few of our own |
-| scripts/ | the channel's post script (mean code and power) |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| layout/ | the klayout.db script that draws the comparator, the ladder and the summer |
+| scripts/ | post scripts (mean code and power, loop path gains) and the plot scripts |
+| signoff/ | sign-off configurations (the modulator, and one for each drawn leaf), the locked limits, the open items, and record configurations under signoff/records |
 | tests/ | pytest tests, cases written here (tests/cases) and planted faults (tests/faults) |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, records, design review and design failures |

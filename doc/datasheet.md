@@ -30,15 +30,26 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | clock_gen | non-overlapping phases p1, p1d, p2, p2d with complements, comparator strobe ckq, late summer reset p2r from a delay chain, buffered reset |
 | bias | diode-connected PMOS on the ibias pin, filtered by rppd and MIM, sets vbp for both amplifiers |
 | ota1, ota2 | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on each stage |
-| integrator1 | 7 unit caps of 286 fF a side (merged input and DAC), Cint1 of 2 pF, DAC gating p2d AND sel[k], ota1 |
-| integrator2 | Cs2 of 0.5 pF and Cint2 of 0.25 pF a side, ota2 |
+| dac_unit | one 286 fF unit of the merged input and DAC array, with its input switches, its vrefp and vrefn switches and its gating p2d AND sel[k] |
+| integrator1_network | 7 dac_unit instances a side, Cint1 of 2 pF, top-plate switches and reset |
+| integrator1 | integrator1_network and ota1 |
+| integrator2_network | Cs2 of 0.5 pF and Cint2 of 0.25 pF a side, switches and reset |
+| integrator2 | integrator2_network and ota2 |
 | summer | capacitive summing network of 125 fF units (Cu 250 fF, C1 500 fF, C2 125 fF) with 0.5 pF of hold capacitance a side, reset to vcm on p2r |
-| ladder | 34 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 13 units, taps t1 to t7 with 0.2 pF MIM decoupling |
+| ladder | 30 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 11 units, taps t1 to t7 with 0.2 pF MIM decoupling |
 | comparator | StrongARM latch with a signal pair and a threshold pair in each branch, equalized reset, NAND SR latch |
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
 
-The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned, and the ladder's end resistors are 13 core units instead of 9.5. The comparators subtract tap pairs, so a common kick of the ladder cancels.
+The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned. The ladder's end resistors are 11 core units instead of 9.5. They were fitted in the loop, from the thresholds that the channel's own decisions show, because the 13 units that a slow ramp through the summer had matched gave a quantizer gain of 1.107 in the loop (Loop coefficients and overload, below). The comparators subtract tap pairs, so a common kick of the ladder cancels.
+
+The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator has its four input devices as two-finger common-centroid pairs with shorted dummies, in two mirror halves whose crossings swap layers so the two sides carry the same wiring. The ladder is one row of equal rppd units with two shorted dummies at each end. The summer is an 8 by 6 array of 125 fF units with a dummy ring, the sp units in one half and the sn units in the other.
+
+![Comparator layout](img/comparator.png)
+
+![Ladder layout](img/ladder.png)
+
+![Summer layout](img/summer.png)
 
 ## Ports of dsm_core
 
@@ -98,9 +109,11 @@ Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clon
 | model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
 | dwa_* rows | as locked | not built (open) |  | logic |
 
-## Overload
+## Loop coefficients and overload
 
-The overload bench drives 1.25 times full scale for 64 clocks and then a -6 dBFS tone at 20.7 kHz, and reads x1 and x2 at the end of each phase 1, where the summer samples them. At tt on the schematic (`make overload CORNER=tt`) they swing up to 290 mV for about 20 clocks after the overload, and with the tone they still reach 193 mV (x1) and 223 mV (x2) after clock 16, the last excursion beyond +-150 mV at clock 62. Recovery inside +-150 mV within 16 clocks is therefore not shown, and the item stays open. The other corners were not run.
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. The quantizer gain came out at 1.107 with 13-unit ladder ends and at 0.986 with the present 11-unit ends, and x1 and x2 then peaked at 100.6 and 118.9 mV against the 114 mV of the ideal loop. With the quantizer leaves extracted, the summer's gain in the loop falls to 0.144 and the quantizer gain to 0.773, and x2 peaks at 177 mV. That is open and listed in signoff/pending.
+
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the extracted leaves (`make overload CORNER=tt` and `CORNER=ss_cold`), x1 and x2 are back inside +-150 mV after 8 clocks at ss_cold, which meets the 16-clock criterion, but at tt x2 leaves that range until clock 52, as it does with the tone alone, which is not met. The Records note has the tables.
 
 ## Plots
 
@@ -118,10 +131,21 @@ Each block's shortest bench was also run once, outside CI, at five crossings tha
 
 ## Noise and power budgets
 
-The noise budget of the plan assumed 10 uV rms of ota1 noise from 1 to 100 kHz. The first cut reaches 19 to 24 uV rms (ota1_noise in the sign-off run above, a .noise estimate on the schematic), inside the 30 uV limit, which costs about 1.5 dB of the predicted 71.7 dB SNR. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise.
+The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in band (100 kHz), differential and referred to the input, against 0.02 V^2 for a -6 dBFS sine. ngspice has no periodic noise analysis and its devices are silent in transient, so the amplifier figures are estimates from .noise. The quantization and kT/C lines are calculated, and the folded wideband noise of ota1 is still the plan's estimate, because nothing here simulates folding.
 
-Comparator offset sigma is 4.5 to 5.7 mV over 30 seeds at the summing node (sign-off run above), near the 5 mV design target. Because the summer's gain is 0.168, that is about 0.22 LSB referred to y.
+| Source | Figure it rests on | V^2 | uV rms |
+|---|---|---|---|
+| quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated, quantizer gain 0.986 in the loop | 6.3e-10 | 25.1 |
+| quantizer offsets | 35.5 mV sigma at the input (quantizer_offset, tt, 30 seeds, schematic), widening the quantization error by 2/3 sigma^2 | 4.9e-10 | 22.0 |
+| sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
+| ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
+| ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
+| total | | 1.85e-9 | 43.1 |
+
+That predicts 70.3 dB of SNR, 2.3 dB above the 68 dB row and 1.4 dB below the plan's 71.7 dB. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+
+Power at 1.2 V, typical, 27 C is in the results above.
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs. At tt it took 31 minutes on one thread when run alone (`signoff sim signoff/dsm.toml modulator --corner tt`, an earlier version of the bench with a 0.5 us ramp) and 33 minutes inside the sign-off run of the results above, beside other benches. That is twice the 15 minutes planned. The configuration's gear integration at reltol 1e-4 would take about an hour, so the bench sets gear at reltol 1e-3. Trapezoidal integration was faster again but stopped with a time step too small. The other ways tried to shorten it were a shorter ramp and reset, which saved about a minute. The quantizer bench with the clock generator takes about 25 minutes at each corner.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. It takes about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.

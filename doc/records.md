@@ -65,3 +65,29 @@ A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS
 | ota2_loop, ff_hot | 65.25 to 66.09 dB | 79.66 to 80.21 deg | 62.59 to 63.55 deg | 105.2 to 105.7 deg |
 
 No sample latched (the sign of the DC gain stayed positive in each), none fell back to a transient operating point, and every sample met every row. The closest is ota1's phase margin at ff_hot, 62.78 deg against 60, so the amplifiers were not changed.
+
+## Loop coefficients and overload
+
+The ideal loop keeps |x1| and |x2| within 114 mV for a -6 dBFS tone. `make overload_reference CORNER=tt` runs the overload bench's tone after 64 clocks of zero input instead of the overload, and fits the path gains clock by clock from its record (scripts/path_gains.py): the change of x1 against u and against the fed-back level, the change of x2 against x1, the held sum against u, x1 and x2, and the comparator thresholds against the held sum. Both runs below were on the schematic, before the quantizer leaves were drawn, with the previous and the present ladder ends:
+
+| Figure | Plan | 13-unit ends | 11-unit ends |
+|---|---|---|---|
+| a1 from u, a1 from the DAC | 1, 1 | 0.9989, 0.9983 | 0.9989, 0.9983 |
+| a2 | 2 | 1.9939 | 1.9939 |
+| summer gain alpha | 0.26 planned, 0.168 designed | 0.1680 | 0.1681 |
+| k1, k2 | 2, 0.5 | 2.0080, 0.4994 | 2.0065, 0.4996 |
+| quantizer gain | 1 | 1.107 | 0.986 |
+| peak x1, x2 after clock 16 | 114 mV | 118.6, 152.8 mV | 100.6, 118.9 mV |
+
+Every fit left a residual below 0.05 mV rms. Only the quantizer gain was off, so the thresholds were 0.90 LSB apart in the loop although the slow ramp of the quantizer bench had placed them within 0.06 LSB of their ideal places. With 11-unit ends both states stay within 20 % of 114 mV.
+
+Once the three quantizer leaves were drawn and simulated extracted, the same reference run at tt (`make overload_reference CORNER=tt`, 11-unit ends) gave a summer gain of 0.1444 in the loop, k1 = 2.045, k2 = 0.508, a2 = 1.994 and a quantizer gain of 0.773 from the three comparators that changed their decision, with x1 and x2 peaking at 70.7 and 177.0 mV. The extracted wiring of the summing node and of the seven comparators' inputs loads sp and sn by roughly 240 fF a side more than the schematic's estimate, so the held sum is smaller and the thresholds sit too far apart. The extracted summer alone keeps 0.177 (summer configuration), so the extra load lies in the comparators and the route between them. This is open: the hold capacitance should shrink by about the extracted load, or the ladder ends be refitted once more, and neither was done in this revision. The quantizer bench, which ramps y slowly, and the loop fit have disagreed by about 10 % since the schematic, and the cause of that difference is not found either.
+
+Recovery from the overload, on the channel with the extracted leaves (`make overload CORNER=tt` and `CORNER=ss_cold`):
+
+| Corner | Last clock outside +-150 mV | Peak x1, x2 after clock 16 | Recovery within 16 clocks |
+|---|---|---|---|
+| tt | 52 | 112.7, 179.7 mV | not met |
+| ss_cold | 8 | 93.0, 126.8 mV | met |
+
+At tt x2 stays beyond 150 mV with the tone alone too, so the miss there follows from the low quantizer gain above rather than from the overload.
