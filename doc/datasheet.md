@@ -117,7 +117,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of two runs on the schematic: the switch bench at ss_cold (`make bench BENCH=switch_ron CORNER=ss_cold`) and the channel at tt in the sign-off run of the results above.
+The plots are written by scripts/plot_datasheet.py from the records of two runs of the previous revision, on the schematic: the switch bench at ss_cold (`make bench BENCH=switch_ron CORNER=ss_cold`) and the channel at tt in that revision's sign-off run. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
@@ -127,7 +127,7 @@ The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and
 
 ## Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. The quantizer, offset and channel benches were not run at the crossings.
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of the previous revision. In this revision the quantizer bench was run at ff, 1.08 V, 85 C (0.781 LSB, the same miss as at the sign-off corners), and the channel at ss, 1.32 V, -40 C stopped with a time step too small at 3.996 us. The rest of `make crossings` is not recorded yet (Records, section Corner crossings).
 
 ## Noise and power budgets
 

@@ -17,6 +17,16 @@ The channel and overload decks now cap the step at 1 ns (the fourth argument of 
 
 The four runs shared the eight cores with up to five other simulations, so their wall times are upper bounds.
 
+`make dc_inputs` ran the channel at tt for three more DC inputs, on the schematic with the split integrators and 13-unit ladder ends, before the quantizer leaves were drawn. Each ran through the whole transient with no bubble:
+
+| DC input | Mean level | dc_error | Power |
+|---|---|---|---|
+| -0.3 V | -0.75112 | 0.1116 %FS | 322.8 uW |
+| 0.05 V | 0.12277 | 0.2232 %FS | 323.4 uW |
+| 0.3 V | 0.75112 | 0.1116 %FS | 322.8 uW |
+
+The target exits non-zero because signoff also reports model_agreement, which has no model yet. A second run on the present netlist, with the extracted leaves and 11-unit ends, was stopped unfinished to free the cores for the sign-off run.
+
 The cap is an accuracy setting, so we compared every decision of the whole tt run with and without it, on the previous design. Both runs gave 291 decisions after reset with no bubble and a mean level of exactly 0.5000 over the counted 256 clocks. The first 21 decisions agree, and after that the two sequences drift apart in phase (151 of 291 decisions differ), as two runs of a noise-shaping loop do after any small change of a held state. The mean, which the row judges, did not move. Without the cap the run took 26.5 min on the same loaded machine, so the cap costs about 10 %.
 
 A trial quantizer that was later withdrawn (Records, section Quantizer offset) stopped the overload reference run at tt at 15.25 us even with the cap, 4 ns after a strobe, again at node vdd. The cap cures the stops of the landed design, but it is a bench setting and not a proof that every circuit will run through.
@@ -91,3 +101,14 @@ Recovery from the overload, on the channel with the extracted leaves (`make over
 | ss_cold | 8 | 93.0, 126.8 mV | met |
 
 At tt x2 stays beyond 150 mV with the tone alone too, so the miss there follows from the low quantizer gain above rather than from the overload.
+
+## Corner crossings
+
+`make crossings` runs the quantizer bench and one nominal comparator_offset sample at five crossings that the sign-off corners leave out (signoff/records, configuration crossings), and the channel at two of them. Only part of it was run in this revision, on the present netlist with the extracted quantizer leaves:
+
+| Crossing | Bench | Result |
+|---|---|---|
+| ff, 1.08 V, 85 C, bcs passives | quantizer | threshold_error_lsb 0.781, alpha_track 0.141, p2r margin 7.9 ns |
+| ss, 1.32 V, -40 C, wcs passives | modulator | stopped with a time step too small at node vdd at 3.996 us, 1.8 ns after a falling clock edge, so dc_error was not measured |
+
+The threshold error misses the 0.25 LSB of our own row for the same reason as at the sign-off corners (loop_quantizer_gain in signoff/pending). The stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The quantizer bench at the other four crossings, the offset samples and the channel at ff, 1.08 V, 85 C were stopped unfinished to free the cores for the sign-off run, and are not recorded.
