@@ -85,7 +85,7 @@ These spans come from the clock_gen bench on the schematic (`make bench BENCH=cl
 
 ## Results
 
-Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clone, as CI runs it (2026-12-23), on the schematic with the kit's devices and estimated wire loads, at the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. Rows marked open are listed in signoff/pending with their reason.
+This table is from the sign-off run of the previous revision (commit 787e2b2) and has not been redone for this one, whose quantizer leaves are drawn and extracted; the figures of this revision are in the Records note and in signoff/pending. Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clone, as CI runs it, on the schematic with the kit's devices and estimated wire loads, at the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
