@@ -2,7 +2,7 @@ ladder tap error against the ideal unit ratio
 .include ../design/ladder.sp
 
 * Units in each end resistor and in the core string, as drawn in design/ladder.sp
-.param end_units=11 core_units=8
+.param end_units=15 core_units=8
 
 * REFERENCES
 vqp vqps 0 0.8
@@ -16,7 +16,7 @@ xdut vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 .csparam core_units={core_units}
 
 .control
-save v(vqrefp) v(vqrefn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+save i(vqp) v(vqrefp) v(vqrefn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 run
 let units = 2*end_units + core_units
 let span = v(vqrefp) - v(vqrefn)
@@ -54,5 +54,8 @@ let segment_mv = segment*1000
 let tap_error_pct = worst
 echo "segment_mv = $&segment_mv"
 echo "tap_error_pct = $&tap_error_pct"
+* The ladder's current from the upper reference, for the power budget
+let current_ua = -1e6*i(vqp)
+echo "current_ua = $&current_ua"
 .endc
 .end

@@ -27,7 +27,10 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 * The step is capped at 1 ns. Without the cap, gear stretched its step to 7 to 20 ns late in
 * each quiet phase, and at some rising clock edges the first step after that never converged,
 * down to 1e-20 s (time step too small at vdd, 15.32 us into ss_hot, 16.88 us into ss_cold).
-.tran {period/8} {release + 292*period} 0 1n
+* The record runs of the corner crossings may set tmax lower, since ss, 1.32 V, -40 C stopped at
+* 3.996 us with the 1 ns cap; the sign-off corners keep 1 ns.
+.param tmax=1n
+.tran {period/8} {release + 292*period} 0 {tmax}
 
 .control
 run

@@ -1,8 +1,10 @@
 .subckt ladder vqrefp vqrefn vss t1 t2 t3 t4 t5 t6 t7
 
 * LOWER END RESISTOR
-* Each end resistor is 11 units in series, the same rppd unit as a core segment, so the threshold gain is a count.
-* Re/R = 11 is fitted in the loop, where 13 gave a quantizer gain of 1.107 and a slow ramp through the summer had shown none.
+* Each end resistor is 15 units in series, the same rppd unit as a core segment, so the threshold gain is a count.
+* Re/R = 15 is fitted on the slow ramp of the quantizer bench with the extracted leaves: 11 placed the thresholds
+* 1.22 times their ideal spacing at tt, and 14 left the outer ones 1.05 (tt) and 1.08 (ff_hot) times out.
+* 38 units across 0.4 V draw about 4 uA.
 xr1 vqrefn el1 vss rppd w=1u l=10u b=0 ; 2.6 kohm unit, 1u wide for matching
 xr2 el1 el2 vss rppd w=1u l=10u b=0
 xr3 el2 el3 vss rppd w=1u l=10u b=0
@@ -13,30 +15,38 @@ xr7 el6 el7 vss rppd w=1u l=10u b=0
 xr8 el7 el8 vss rppd w=1u l=10u b=0
 xr9 el8 el9 vss rppd w=1u l=10u b=0
 xr10 el9 el10 vss rppd w=1u l=10u b=0
-xr11 el10 t0 vss rppd w=1u l=10u b=0
+xr11 el10 el11 vss rppd w=1u l=10u b=0
+xr12 el11 el12 vss rppd w=1u l=10u b=0
+xr13 el12 el13 vss rppd w=1u l=10u b=0
+xr14 el13 el14 vss rppd w=1u l=10u b=0
+xr15 el14 t0 vss rppd w=1u l=10u b=0
 
 * CORE SEGMENTS AND TAPS
-xr14 t0 t1 vss rppd w=1u l=10u b=0
-xr15 t1 t2 vss rppd w=1u l=10u b=0
-xr16 t2 t3 vss rppd w=1u l=10u b=0
-xr17 t3 t4 vss rppd w=1u l=10u b=0
-xr18 t4 t5 vss rppd w=1u l=10u b=0
-xr19 t5 t6 vss rppd w=1u l=10u b=0
-xr20 t6 t7 vss rppd w=1u l=10u b=0
-xr21 t7 t8 vss rppd w=1u l=10u b=0
+xr16 t0 t1 vss rppd w=1u l=10u b=0
+xr17 t1 t2 vss rppd w=1u l=10u b=0
+xr18 t2 t3 vss rppd w=1u l=10u b=0
+xr19 t3 t4 vss rppd w=1u l=10u b=0
+xr20 t4 t5 vss rppd w=1u l=10u b=0
+xr21 t5 t6 vss rppd w=1u l=10u b=0
+xr22 t6 t7 vss rppd w=1u l=10u b=0
+xr23 t7 t8 vss rppd w=1u l=10u b=0
 
 * UPPER END RESISTOR
-xr22 t8 eh1 vss rppd w=1u l=10u b=0
-xr23 eh1 eh2 vss rppd w=1u l=10u b=0
-xr24 eh2 eh3 vss rppd w=1u l=10u b=0
-xr25 eh3 eh4 vss rppd w=1u l=10u b=0
-xr26 eh4 eh5 vss rppd w=1u l=10u b=0
-xr27 eh5 eh6 vss rppd w=1u l=10u b=0
-xr28 eh6 eh7 vss rppd w=1u l=10u b=0
-xr29 eh7 eh8 vss rppd w=1u l=10u b=0
-xr30 eh8 eh9 vss rppd w=1u l=10u b=0
-xr31 eh9 eh10 vss rppd w=1u l=10u b=0
-xr32 eh10 vqrefp vss rppd w=1u l=10u b=0
+xr24 t8 eh1 vss rppd w=1u l=10u b=0
+xr25 eh1 eh2 vss rppd w=1u l=10u b=0
+xr26 eh2 eh3 vss rppd w=1u l=10u b=0
+xr27 eh3 eh4 vss rppd w=1u l=10u b=0
+xr28 eh4 eh5 vss rppd w=1u l=10u b=0
+xr29 eh5 eh6 vss rppd w=1u l=10u b=0
+xr30 eh6 eh7 vss rppd w=1u l=10u b=0
+xr31 eh7 eh8 vss rppd w=1u l=10u b=0
+xr32 eh8 eh9 vss rppd w=1u l=10u b=0
+xr33 eh9 eh10 vss rppd w=1u l=10u b=0
+xr34 eh10 eh11 vss rppd w=1u l=10u b=0
+xr35 eh11 eh12 vss rppd w=1u l=10u b=0
+xr36 eh12 eh13 vss rppd w=1u l=10u b=0
+xr37 eh13 eh14 vss rppd w=1u l=10u b=0
+xr38 eh14 vqrefp vss rppd w=1u l=10u b=0
 
 * TAP DECOUPLING
 xc1 t1 vss cap_cmim w=11.5u l=11.5u ; 0.2 pF absorbs the kickback of two comparator gates

@@ -123,9 +123,9 @@ class Sheet:
 def draw_ladder():
     unit_width = 1.0
     unit_length = 10.0
-    lower_units = 11           # end resistor from vqrefn to t0
+    lower_units = 15           # end resistor from vqrefn to t0
     core_units = 8             # t0 to t8, taps t1 to t7
-    upper_units = 11           # end resistor from t8 to vqrefp
+    upper_units = 15           # end resistor from t8 to vqrefp
     end_dummies = 2
     pitch = 2.0
     decoupling = 11.5          # MIM side of each tap capacitor
@@ -524,7 +524,9 @@ def draw_comparator():
                 "drain_p": nets_of(pmos, "drain"), "gate_p": nets_of(pmos, "gate")}
     present = set(sum(channels.values(), []))
     pairs = []
-    for net in ("dl", "on", "sp", "tn", "q"):
+    # The input pairs cross first and q last, so the outputs, which switch as soon as
+    # a comparator decides, do not run beside an input track of a comparator still deciding.
+    for net in ("sp", "tn", "dl", "on", "q"):
         if net in present and other(net) in present:
             pairs.append((net, other(net)))
     channels["cross"] = [net for pair in pairs for net in pair]
@@ -622,8 +624,11 @@ def draw_comparator():
         elif len(used) > 1 and net not in ("vdd", "vss"):
             middles = [sum(spans[(channel, net)]) / 2 for channel in used]
             wanted[net] = max(first, sum(middles) / len(middles))
+    # Among the risers at the axis the inputs come first and q and qb last, with the
+    # branch and latch nets between, so no input riser runs beside an output riser.
+    order = ["sp", "sn", "tn", "tp", "dl", "dr", "on", "op", "q", "qb"]
     last = first - 1.6
-    for net in sorted(wanted, key=wanted.get):
+    for net in sorted(wanted, key=lambda net: (wanted[net], order.index(net) if net in order else len(order))):
         last = snap(max(wanted[net], last + 1.6))     # risers are long, so keep them well apart
         riser[net] = last
     column = max(extent, last) + 0.8

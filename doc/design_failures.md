@@ -32,7 +32,8 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 - **The first offset deck missed that kick.** Each trial began in reset, so the reset kick of the channel was missing. The deck now strobes once before the measured cycle.
 - **Sign check with an unequal tap pair.** Putting (t4, t3) on the device under test left t3 with three gates and t4 with one, and the search ran to the edge of its range. The sign check uses a series source instead.
 - **Quantizer bench operating point at ss_cold.** It failed with a ramp span (ymax) of 0.4 V and converges with 0.45 V, which stays.
-- **Quantizer gain of 1.107 in the loop.** With 13-unit ladder ends the slow ramp of the quantizer bench placed every threshold within 0.06 LSB, but the thresholds fitted from the channel's own decisions were spaced 0.90 LSB apart, and x2 swung to 153 mV against the planned 114 mV. The cause of the difference between the two benches is not found. The ends are now 11 units, fitted in the loop (Records, section Loop coefficients and overload).
+- **Quantizer gain of 1.107 in the loop.** With 13-unit ladder ends the slow ramp of the quantizer bench placed every threshold within 0.06 LSB, but the thresholds fitted from the channel's own decisions were spaced 0.90 LSB apart, and x2 swung to 153 mV against the planned 114 mV. The cause of the difference between the two benches is not found. The ends became 11 units, fitted in the loop (Records, section Loop coefficients and overload).
+- **Less hold capacitance did not lower the offset enough, and spread the thresholds.** Third attempt at the quantizer offset, with the extracted comparator of the earlier drawing and the schematic summer at tt, 20 samples each: 0, 1 and 2 hold units a side gave 36.8, 39.1 and 38.3 mV, against 46.1 mV with the four units kept (present drawing). With no hold unit a slow ramp at tt placed the thresholds 1.58 times their ideal spacing, because more of each decided comparator's kick stays on the summing node. A latch of 4u/0.5u instead of 2u/0.2u gave 28.4 against 26.6 mV on 10 samples, no gain. The four hold units stay (Records, section Quantizer offset).
 
 ## Amplifiers and integrators
 
@@ -66,4 +67,5 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 - **A single crossing of each pair left 0.3 fF of imbalance.** With one net of a pair on Metal3 and the other on Metal4, the extracted comparator missed -1 mV after +10 mV at ff_hot. Each pair now crosses the axis twice with the layers swapped, and the extracted pairs match within 0.05 fF.
 - **Reordered tracks.** Separating on from op by reordering tracks put dl next to on and on next to sp, and the comparator missed at every corner. The order was restored.
 - **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
+- **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 14 units.
 - **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.

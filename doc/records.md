@@ -61,7 +61,18 @@ The sum predicts 36.7 mV, and 8 and 30 seeds measured 35.8 and 35.5 mV. The atte
 1. Input devices of 8u/2u. The offset fell only to about 27 mV, because the larger gate capacitance steps up at the strobe and divides the held sum (the slopes rose to 11.1 and 13.1).
 2. A tail that is never switched off, 12u/2u and 10u/2u inputs, an 8u/1u latch, summer units of 94 fF with no hold capacitors and 15-unit ladder ends. The offset reached 8.6 mV at tt, 8.8 mV at ss_cold, 8.2 mV at ss_hot and 9.7 mV at ff_hot (30, 30, 29 and 10 seeds, on an earlier version of the offset deck that started each trial in reset). The quantizer bench then failed at tt with every threshold at y = 0, because the reset kick reached the unheld summing node before p2r opened, and the change was withdrawn.
 
-A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS input sizing with Cu = 250 fF and a hold capacitor. Reaching 12 mV needs a structural change: a comparator reset that completes while p2r still holds the node, PMOS inputs, or a summer of twice the capacitance. A third attempt has not been made.
+A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS input sizing with Cu = 250 fF and a hold capacitor. Reaching 12 mV needs a structural change: a comparator reset that completes while p2r still holds the node, PMOS inputs, or a summer of twice the capacitance.
+
+3. Less hold capacitance, for a higher summer gain, with the extracted comparator of the earlier drawing (its output risers beside its input risers) and the schematic summer, at tt (`signoff sim signoff/dsm.toml quantizer_offset --corner tt --samples 20`, in scratch copies):
+
+| Hold units a side | Summer gain alone | Offset at the summer input, 20 samples |
+|---|---|---|
+| 0 | 0.277 (extracted summer alone, summer configuration) | 36.8 mV |
+| 1 | 0.244 (extracted summer alone) | 39.1 mV |
+| 2 | not run | 38.3 mV |
+| 4, present, with the present comparator drawing | 0.180 on the schematic | 46.1 mV |
+
+A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sample run did not confirm. With no hold unit, the slow ramp of the quantizer bench at tt placed the thresholds 1.58 times their ideal spacing (1.15 LSB of error with the 11-unit ladder ends): every comparator that has decided kicks the summing node against its decision, and with less capacitance on the node more of that kick stays there while the comparator at its threshold decides. A latch of 4u/0.5u (drawn and extracted) on the summer with no hold unit gave 28.4 mV against 26.6 mV on the same 10-sample run, so the latch is not where the offset lies. Without the extracted comparator wiring, the schematic comparator on a summer with no hold unit read 82.5 mV over 20 samples, and 64.5 mV with threshold-pair devices of 4u/0.5u, so the hold capacitance also guards the node against the kick of the comparators' own mismatch. None of these gains a factor of three, and the four hold units stay. After three attempts the row is printed as unmet with the figure of the sign-off run.
 
 ## Amplifier cross pair under mismatch
 
