@@ -70,12 +70,12 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E3
      - With the summer's gain at 0.168, the comparator's 5.7 mV offset is about 34 mV referred to the modulator input, and a behavioural loop with that offset predicts 66.5 dB for the worst of eight draws.
      - margin of model_sndr gone
-     - Our own row quantizer_input_offset (at most 12 mV sigma, 30 seeds, every corner) measures it through the real summer and the middle comparator. It reads 35.5 mV at tt and is not met after two attempts.
+     - Our own row quantizer_input_offset (at most 12 mV sigma, 30 seeds, every corner) measures it through the real summer and the middle comparator. It read 35.5 mV at tt on the schematic and 46.1 mV with the extracted leaves, and is not met after three attempts (larger input devices, a tail never switched off, less hold capacitance); the best, 36.8 mV with no hold capacitance, spread the thresholds and was not kept.
      - quantizer_input_offset, listed in signoff/pending; Records, section Quantizer offset
    * - E4
      - The overload bench read x1 and x2 of 193 and 223 mV after clock 16, against the 114 mV of the ideal loop.
      - loop coefficients not shown
-     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain falls to 0.773 and x2 peaks at 177 mV, which is open (loop_quantizer_gain in signoff/pending).
+     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly through a coupling from each comparator's output to its input riser, which was redrawn; the ends were then refitted to the slow ramp (15 units). The ramp and the loop fit still disagree by about 10 % (quantizer gain 1.075 in the loop with 14-unit ends, x2 139 mV), which is open (loop_quantizer_gain in signoff/pending).
      - make overload_reference and make overload at tt and ss_cold; Records, section Loop coefficients and overload
    * - E5
      - The amplifier benches carried their own copies of the integrator networks and of the summer, so a change of the array, the summer or a switch left them stale (the copied summer understated ota1's hold margin by about 3 deg).
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E7
      - The quantizer, offset and channel benches had not been run at the corner crossings.
      - corners not closed
-     - The quantizer bench and one nominal offset sample at five crossings, and the channel at two, are make targets with recorded results.
+     - The quantizer bench and one nominal offset sample at five crossings, and the channel at two, are a make target (make crossings). Only part is recorded: the channel met dc_error at ff, 1.08 V, 85 C; at ss, 1.32 V, -40 C it stopped once and later hit the time-out under load; the quantizer and offset runs at the crossings are not recorded for the present netlist (crossings_long_benches in signoff/pending).
      - make crossings; Records, section Corner crossings
    * - E8
      - The operating points of the AC and noise benches converged only through ngspice's transient fallback, so the gain, margins and noise rested on a point that might float.

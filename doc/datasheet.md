@@ -36,12 +36,12 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | integrator2_network | Cs2 of 0.5 pF and Cint2 of 0.25 pF a side, switches and reset |
 | integrator2 | integrator2_network and ota2 |
 | summer | capacitive summing network of 125 fF units (Cu 250 fF, C1 500 fF, C2 125 fF) with 0.5 pF of hold capacitance a side, reset to vcm on p2r |
-| ladder | 30 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 11 units, taps t1 to t7 with 0.2 pF MIM decoupling |
+| ladder | 38 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 15 units, taps t1 to t7 with 0.2 pF MIM decoupling; 3.6 to 4.4 uA (ladder configuration, extracted) |
 | comparator | StrongARM latch with a signal pair and a threshold pair in each branch, equalized reset, NAND SR latch |
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
 
-The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned. The ladder's end resistors are 11 core units instead of 9.5. They were fitted in the loop, from the thresholds that the channel's own decisions show, because the 13 units that a slow ramp through the summer had matched gave a quantizer gain of 1.107 in the loop (Loop coefficients and overload, below). The comparators subtract tap pairs, so a common kick of the ladder cancels.
+The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned. The ladder's end resistors are 15 core units instead of the 9.5 first planned. They are fitted on the slow ramp of the quantizer bench with the extracted leaves, which the quantizer_threshold_error row judges: the extracted comparator inputs and the kick that decided comparators leave on the summing node place the thresholds further apart than the summer's gain alone would. The loop's own decisions show the thresholds about 10 % closer than the ramp does, which is open (Loop coefficients and overload, below). The comparators subtract tap pairs, so a common kick of the ladder cancels.
 
 The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator has its four input devices as two-finger common-centroid pairs with shorted dummies, in two mirror halves whose crossings swap layers so the two sides carry the same wiring. The ladder is one row of equal rppd units with two shorted dummies at each end. The summer is an 8 by 6 array of 125 fF units with a dummy ring, the sp units in one half and the sn units in the other.
 
@@ -111,9 +111,9 @@ This table is from the sign-off run of the previous revision (commit 787e2b2) an
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. The quantizer gain came out at 1.107 with 13-unit ladder ends and at 0.986 with the present 11-unit ends, and x1 and x2 then peaked at 100.6 and 118.9 mV against the 114 mV of the ideal loop. With the quantizer leaves extracted, the summer's gain in the loop falls to 0.144 and the quantizer gain to 0.773, and x2 peaks at 177 mV. That is open and listed in signoff/pending.
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves and the first comparator drawing the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly because each comparator's output riser ran beside its input riser; the risers were reordered. With the present drawing and 14-unit ladder ends, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.008, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.075, with x1 and x2 peaking at 104 and 139 mV against the 114 mV of the ideal loop. The ends are now 15 units, fitted to the slow ramp, and the same fit gives a quantizer gain of 1.112 with x1 and x2 peaking at 124 and 176 mV; that is open and listed in signoff/pending.
 
-The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the extracted leaves (`make overload CORNER=tt` and `CORNER=ss_cold`), x1 and x2 are back inside +-150 mV after 8 clocks at ss_cold, which meets the 16-clock criterion, but at tt x2 leaves that range until clock 52, as it does with the tone alone, which is not met. The Records note has the tables.
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present comparator drawing and 14-unit ends, extracted (`make overload CORNER=tt` and `CORNER=ss_cold`), x1 and x2 are back inside +-150 mV after 14 clocks at tt, which meets the 16-clock criterion, and after 63 clocks at ss_cold, which does not (x2 214 mV after clock 16). The 15-unit ends were not run through it. The Records note has the tables, with the earlier netlist's runs.
 
 ## Plots
 
@@ -136,13 +136,13 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 | Source | Figure it rests on | V^2 | uV rms |
 |---|---|---|---|
 | quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated, quantizer gain 0.986 in the loop | 6.3e-10 | 25.1 |
-| quantizer offsets | 35.5 mV sigma at the input (quantizer_offset, tt, 30 seeds, schematic), widening the quantization error by 2/3 sigma^2 | 4.9e-10 | 22.0 |
+| quantizer offsets | 51.0 mV sigma at the input (quantizer_offset, tt, 30 seeds, extracted leaves, clean-clone sign-off run of commit 84d9869), widening the quantization error by 2/3 sigma^2 | 1.00e-9 | 31.7 |
 | sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
 | ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
 | ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
-| total | | 1.85e-9 | 43.1 |
+| total | | 2.37e-9 | 48.7 |
 
-That predicts 70.3 dB of SNR, 2.3 dB above the 68 dB row and 1.4 dB below the plan's 71.7 dB. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+That predicts 69.3 dB of SNR, 1.3 dB above the 68 dB row and 2.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The offset line uses the tt figure, the largest read in that run before this was written; the other corners' figures were not all in. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
 Power at 1.2 V, typical, 27 C is in the results above.
 

@@ -74,6 +74,12 @@ A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS
 
 A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sample run did not confirm. With no hold unit, the slow ramp of the quantizer bench at tt placed the thresholds 1.58 times their ideal spacing (1.15 LSB of error with the 11-unit ladder ends): every comparator that has decided kicks the summing node against its decision, and with less capacitance on the node more of that kick stays there while the comparator at its threshold decides. A latch of 4u/0.5u (drawn and extracted) on the summer with no hold unit gave 28.4 mV against 26.6 mV on the same 10-sample run, so the latch is not where the offset lies. Without the extracted comparator wiring, the schematic comparator on a summer with no hold unit read 82.5 mV over 20 samples, and 64.5 mV with threshold-pair devices of 4u/0.5u, so the hold capacitance also guards the node against the kick of the comparators' own mismatch. None of these gains a factor of three, and the four hold units stay. After three attempts the row is printed as unmet with the figure of the sign-off run.
 
+## Sign-off run
+
+The clean-clone run of commit 7a7674c (`bash .ci/run`, empty HOME, CI=true) took 60 minutes of wall time and about 460 CPU minutes on the 8 cores, with nothing else running.
+
+The clean-clone run of commit 84d9869 (present comparator drawing, 15-unit ladder ends) started at 21:38 while three record simulations of our own (two channel crossings and the loop reference) shared the cores, and four quantizer crossings were added at 22:52 and stopped at 23:02. Its four channel runs (modulator) were ended by their 80-minute time-out at about 65 CPU minutes each, so dc_error, dc_error_typical and power have no figure from that run and it cannot pass; the cause is the load we added, not a stop of the simulator (their logs end in the operating point, with no error). From the same run, before it ended: pytest 36 passed; the comparator configuration passed (DRC, LVS, resolve time); the quantizer bench met quantizer_threshold_error at every corner (0.111 LSB at tt, 0.112 at ss_cold, 0.152 at ss_hot, 0.151 at ff_hot) and quantizer_reset_margin (7.45, 9.25, 12.89 and 6.03 ns); quantizer_input_offset read 51.0 mV at tt over 30 samples (mean -19.9 mV) and 43.7 mV at ss_cold over the first 26. The channel at tt and ss_cold was started again alone at 23:15 (scratch copy of that commit) and had not ended when this note was written.
+
 ## Amplifier cross pair under mismatch
 
 `make ota_mismatch` runs ota1_loop and ota2_loop with 30 fixed-seed samples at ss_cold and ff_hot on the schematic. The amplifier rows carry no samples, so signoff judges the nominal run and prints the range of the samples, and the per-sample figures below were read from the runs' logs. These runs used the summer and comparator schematics with their estimated wire loads, before the leaves were drawn.
@@ -102,24 +108,36 @@ The ideal loop keeps |x1| and |x2| within 114 mV for a -6 dBFS tone. `make overl
 
 Every fit left a residual below 0.05 mV rms. Only the quantizer gain was off, so the thresholds were 0.90 LSB apart in the loop although the slow ramp of the quantizer bench had placed them within 0.06 LSB of their ideal places. With 11-unit ends both states stay within 20 % of 114 mV.
 
-Once the three quantizer leaves were drawn and simulated extracted, the same reference run at tt (`make overload_reference CORNER=tt`, 11-unit ends) gave a summer gain of 0.1444 in the loop, k1 = 2.045, k2 = 0.508, a2 = 1.994 and a quantizer gain of 0.773 from the three comparators that changed their decision, with x1 and x2 peaking at 70.7 and 177.0 mV. The extracted wiring of the summing node and of the seven comparators' inputs loads sp and sn by roughly 240 fF a side more than the schematic's estimate, so the held sum is smaller and the thresholds sit too far apart. The extracted summer alone keeps 0.177 (summer configuration), so the extra load lies in the comparators and the route between them. This is open: the hold capacitance should shrink by about the extracted load, or the ladder ends be refitted once more, and neither was done in this revision. The quantizer bench, which ramps y slowly, and the loop fit have disagreed by about 10 % since the schematic, and the cause of that difference is not found either.
+Once the three quantizer leaves were drawn and simulated extracted, the same reference run at tt (`make overload_reference CORNER=tt`, 11-unit ends, the first comparator drawing) gave a summer gain of 0.1444 in the loop, k1 = 2.045, k2 = 0.508, a2 = 1.994 and a quantizer gain of 0.773 from the three comparators that changed their decision, with x1 and x2 peaking at 70.7 and 177.0 mV. That was first put down to about 240 fF of extra load a side on the summing node. The extracted comparator shows about 21 fF on each input, so the load is less than that; the larger cause was a coupling of 1.29 fF from qb to sp (and q to sn) between neighbouring risers, through which each comparator that has decided kicks the summing node against its decision while the comparator at its threshold still decides (Design failures, section Layout). The risers were reordered, and the slow ramp of the quantizer bench with the extracted leaves then read, in scratch copies of the tree:
+
+| Ladder ends | Corner | Thresholds against their ideal spacing (outer pair) | threshold_error_lsb | p2r_margin_ns |
+|---|---|---|---|---|
+| 11 units | tt | 1.26 below, 1.21 above | 0.781 | 7.25 |
+| 14 units | tt | 1.05, 1.05 | 0.204 | 7.36 |
+| 14 units | ff_hot | 1.10, 1.05 | 0.308 | 6.03 |
+
+The ramp steps 18 mV a clock, so each transition is placed within +-9 mV (0.079 LSB). The ends are now 15 units, which scales every threshold by 36/38 from the 14-unit runs; the sign-off run measures them at the four corners. The loop fit with 14-unit ends at tt (`make overload_reference CORNER=tt`, extracted leaves) gave a1 = 0.9988 from u and 0.9983 from the DAC, a2 = 1.9939, alpha = 0.1492, k1 = 2.0076, k2 = 0.5065 and a quantizer gain of 1.0745 from the three middle comparators, with x1 and x2 peaking at 104.0 and 139.2 mV. So the ramp and the loop still disagree by about 10 %, as on the schematic. With the present 15-unit ends, fitted to the ramp, which the quantizer_threshold_error row judges, the same run (scratch copy of the commit that set them) gave a1 = 0.9989 and 0.9982, a2 = 1.9939, alpha = 0.1492, k1 = 2.0086, k2 = 0.5065 and a quantizer gain of 1.112 from five comparators, with x1 and x2 peaking at 124.1 and 176.2 mV, beyond 137 mV (114 mV plus 20 %). The cause of the difference between ramp and loop is not found (loop_quantizer_gain in signoff/pending).
 
 Recovery from the overload, on the channel with the extracted leaves (`make overload CORNER=tt` and `CORNER=ss_cold`):
 
-| Corner | Last clock outside +-150 mV | Peak x1, x2 after clock 16 | Recovery within 16 clocks |
-|---|---|---|---|
-| tt | 52 | 112.7, 179.7 mV | not met |
-| ss_cold | 8 | 93.0, 126.8 mV | met |
+| Netlist | Corner | Last clock outside +-150 mV | Peak x1, x2 after clock 16 | Recovery within 16 clocks |
+|---|---|---|---|---|
+| first comparator drawing, 11-unit ends | tt | 52 | 112.7, 179.7 mV | not met |
+| first comparator drawing, 11-unit ends | ss_cold | 8 | 93.0, 126.8 mV | met |
+| present drawing, 14-unit ends | tt | 14 | 117.6, 142.2 mV | met |
+| present drawing, 14-unit ends | ss_cold | 63 | 144.2, 214.3 mV | not met |
 
-At tt x2 stays beyond 150 mV with the tone alone too, so the miss there follows from the low quantizer gain above rather than from the overload.
+With the earlier netlist the miss at tt followed from the low quantizer gain. With the present one, ss_cold no longer recovers although tt does; why ss_cold settles into a larger swing after the overload was not found, and the 15-unit ends were not run through the overload bench; with them the tone alone already takes x2 to 176 mV at tt (reference run above), beyond the 150 mV of the criterion.
 
 ## Corner crossings
 
-`make crossings` runs the quantizer bench and one nominal comparator_offset sample at five crossings that the sign-off corners leave out (signoff/records, configuration crossings), and the channel at two of them. Only part of it was run in this revision, on the present netlist with the extracted quantizer leaves:
+`make crossings` runs the quantizer bench and one nominal comparator_offset sample at five crossings that the sign-off corners leave out (signoff/records, configuration crossings), and the channel at two of them. It has been run only in part, with the extracted quantizer leaves:
 
-| Crossing | Bench | Result |
-|---|---|---|
-| ff, 1.08 V, 85 C, bcs passives | quantizer | threshold_error_lsb 0.781, alpha_track 0.141, p2r margin 7.9 ns |
-| ss, 1.32 V, -40 C, wcs passives | modulator | stopped with a time step too small at node vdd at 3.996 us, 1.8 ns after a falling clock edge, so dc_error was not measured |
+| Netlist | Crossing | Bench | Result |
+|---|---|---|---|
+| first comparator drawing, 11-unit ends | ff, 1.08 V, 85 C, bcs passives | quantizer | threshold_error_lsb 0.781, alpha_track 0.141, p2r margin 7.9 ns (missed, as at the sign-off corners then) |
+| first comparator drawing, 11-unit ends | ss, 1.32 V, -40 C, wcs passives | modulator | stopped with a time step too small at node vdd at 3.996 us, 1.8 ns after a falling clock edge |
+| present drawing, 14-unit ends | ff, 1.08 V, 85 C, bcs passives | modulator | mean level 0.5000, dc_error 0.00 %FS, no bubbles, 311.3 uW |
+| present drawing, 14-unit ends | ss, 1.32 V, -40 C, wcs passives | modulator | no figure: ended by signoff's 80-minute time-out while 11 simulations shared the 8 cores, so whether it passed the earlier stop is not known |
 
-The threshold error misses the 0.25 LSB of our own row for the same reason as at the sign-off corners (loop_quantizer_gain in signoff/pending). The stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The quantizer bench at the other four crossings, the offset samples and the channel at ff, 1.08 V, 85 C were stopped unfinished to free the cores for the sign-off run, and are not recorded.
+The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck now takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. The two channel runs of the present drawing had 14-unit ladder ends, one unit a side fewer than the present ladder. The quantizer bench at the five crossings with the present netlist and the offset samples are not recorded.
