@@ -136,13 +136,13 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 | Source | Figure it rests on | V^2 | uV rms |
 |---|---|---|---|
 | quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated, quantizer gain 0.986 in the loop | 6.3e-10 | 25.1 |
-| quantizer offsets | 51.0 mV sigma at the input (quantizer_offset, tt, 30 seeds, extracted leaves, clean-clone sign-off run of commit 84d9869), widening the quantization error by 2/3 sigma^2 | 1.00e-9 | 31.7 |
+| quantizer offsets | 63.9 mV sigma at the input (quantizer_offset, ss_hot, 30 seeds, extracted leaves, clean-clone sign-off run of commit 84d9869), widening the quantization error by 2/3 sigma^2 | 1.58e-9 | 39.7 |
 | sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
 | ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
 | ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
-| total | | 2.37e-9 | 48.7 |
+| total | | 2.95e-9 | 54.3 |
 
-That predicts 69.3 dB of SNR, 1.3 dB above the 68 dB row and 2.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The offset line uses the tt figure, the largest read in that run before this was written; the other corners' figures were not all in. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt and 45.2 mV at ss_cold; ff_hot was not in when this was written. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
 Power at 1.2 V, typical, 27 C is in the results above.
 
