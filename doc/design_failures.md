@@ -67,5 +67,5 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 - **A single crossing of each pair left 0.3 fF of imbalance.** With one net of a pair on Metal3 and the other on Metal4, the extracted comparator missed -1 mV after +10 mV at ff_hot. Each pair now crosses the axis twice with the layers swapped, and the extracted pairs match within 0.05 fF.
 - **Reordered tracks.** Separating on from op by reordering tracks put dl next to on and on next to sp, and the comparator missed at every corner. The order was restored.
 - **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
-- **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 14 units.
+- **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 15 units.
 - **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.
