@@ -1,7 +1,8 @@
 ladder tap error against the ideal unit ratio
 .include ../design/ladder.sp
 
-* Units in each end resistor and in the core string, as drawn in design/ladder.sp
+* Units in each end resistor and in the core string that design/ladder.sp must have: the ratio this bench
+* expects. LVS ties the drawn ladder to design/ladder.sp, and layout/flash.py counts its units from there.
 .param end_units=15 core_units=8
 
 * REFERENCES

@@ -8,6 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.append(os.path.join(KIT, "python"))
 sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+# Importing the kit's PCell library writes and then removes a fixed file in /tmp, so two
+# copies of this script started at the same moment can fail with FileNotFoundError.
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # LAYERS
@@ -120,12 +122,36 @@ class Sheet:
 
 # LADDER
 
+def ladder_units():
+    """Units from vqrefn to t0, t0 to t8 and t8 to vqrefp, counted along the string of design/ladder.sp,
+    so the end resistors are drawn from the schematic's count and not from a second copy of it."""
+    following = {}
+    inside = False
+    with open(os.path.join(ROOT, "design", "ladder.sp")) as netlist:
+        for line in netlist:
+            words = line.split(";")[0].split()
+            if words[:2] == [".subckt", "ladder"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and words and words[0].lower().startswith("x") and "rppd" in words:
+                following[words[1]] = words[2]
+    units, node = [], "vqrefn"
+    for stop in ("t0", "t8", "vqrefp"):
+        count = 0
+        while node != stop:
+            if node not in following:
+                raise SystemExit(f"design/ladder.sp: the rppd string breaks at {node} before {stop}")
+            node = following[node]
+            count += 1
+        units.append(count)
+    return units
+
+
 def draw_ladder():
     unit_width = 1.0
     unit_length = 10.0
-    lower_units = 15           # end resistor from vqrefn to t0
-    core_units = 8             # t0 to t8, taps t1 to t7
-    upper_units = 15           # end resistor from t8 to vqrefp
+    lower_units, core_units, upper_units = ladder_units()   # core 8 units, taps t1 to t7
     end_dummies = 2
     pitch = 2.0
     decoupling = 11.5          # MIM side of each tap capacitor
@@ -523,10 +549,12 @@ def draw_comparator():
     channels = {"gate_n": nets_of(nmos + [tail], "gate"), "drain_n": nets_of(nmos + [tail], "drain"),
                 "drain_p": nets_of(pmos, "drain"), "gate_p": nets_of(pmos, "gate")}
     present = set(sum(channels.values(), []))
+    # The input pairs cross first and q last, and among the risers at the axis the inputs
+    # come first and q and qb last, so the outputs, which switch as soon as a comparator
+    # decides, run beside no input track or riser of a comparator still deciding.
+    axis_order = ["sp", "sn", "tn", "tp", "dl", "dr", "on", "op", "q", "qb"]
     pairs = []
-    # The input pairs cross first and q last, so the outputs, which switch as soon as
-    # a comparator decides, do not run beside an input track of a comparator still deciding.
-    for net in ("sp", "tn", "dl", "on", "q"):
+    for net in axis_order[0::2]:
         if net in present and other(net) in present:
             pairs.append((net, other(net)))
     channels["cross"] = [net for pair in pairs for net in pair]
@@ -624,11 +652,10 @@ def draw_comparator():
         elif len(used) > 1 and net not in ("vdd", "vss"):
             middles = [sum(spans[(channel, net)]) / 2 for channel in used]
             wanted[net] = max(first, sum(middles) / len(middles))
-    # Among the risers at the axis the inputs come first and q and qb last, with the
-    # branch and latch nets between, so no input riser runs beside an output riser.
-    order = ["sp", "sn", "tn", "tp", "dl", "dr", "on", "op", "q", "qb"]
+    # Risers at the same place stand in axis_order, with the branch and latch nets between.
     last = first - 1.6
-    for net in sorted(wanted, key=lambda net: (wanted[net], order.index(net) if net in order else len(order))):
+    rank = {net: axis_order.index(net) if net in axis_order else len(axis_order) for net in wanted}
+    for net in sorted(wanted, key=lambda net: (wanted[net], rank[net])):
         last = snap(max(wanted[net], last + 1.6))     # risers are long, so keep them well apart
         riser[net] = last
     column = max(extent, last) + 0.8

@@ -73,6 +73,17 @@ def mean_level(codes, settle, count, bits=LEVELS):
     return sum(2 * code - bits for code in window) / (bits * count)
 
 
+def finite(word, where):
+    """The number that a record's word holds, or RecordError if it is none or not finite."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise RecordError(f"{where}: {word} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {word} is not a finite number")
+    return value
+
+
 def read_power(path):
     """Sum of the average power that each listed source delivers, in W."""
     total, sources = 0.0, []
@@ -82,12 +93,7 @@ def read_power(path):
             continue
         if len(words) != 2:
             raise RecordError(f"{path}:{number}: expected 'source watts'")
-        try:
-            watts = float(words[1])
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {words[1]} is not a number") from None
-        if not math.isfinite(watts):
-            raise RecordError(f"{path}:{number}: not a finite number")
+        watts = finite(words[1], f"{path}:{number}")
         sources.append(words[0])
         total += watts
     if not sources:
@@ -102,11 +108,8 @@ def read_dc_input(path, full_scale):
     words = Path(path).read_text().split()
     if len(words) != 1:
         raise RecordError(f"{path}: expected one DC input in volts")
-    try:
-        volts = float(words[0])
-    except ValueError:
-        raise RecordError(f"{path}: {words[0]} is not a number") from None
-    if not math.isfinite(volts) or abs(volts) > full_scale:
+    volts = finite(words[0], str(path))
+    if abs(volts) > full_scale:
         raise RecordError(f"{path}: {words[0]} V is not inside full scale")
     return volts / full_scale
 
