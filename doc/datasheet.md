@@ -111,9 +111,9 @@ This table is from the sign-off run of the previous revision (commit 787e2b2) an
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves and the first comparator drawing the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly because each comparator's output riser ran beside its input riser; the risers were reordered. With the present drawing and 14-unit ladder ends, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.008, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.075, with x1 and x2 peaking at 104 and 139 mV against the 114 mV of the ideal loop. The ends are now 15 units, fitted to the slow ramp, and the same fit gives a quantizer gain of 1.112 with x1 and x2 peaking at 124 and 176 mV; that is open and listed in signoff/pending.
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the present comparator drawing and the 15-unit ladder ends, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.009, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.112, with x1 and x2 peaking at 124 and 176 mV against the 114 mV of the ideal loop. The quantizer gain is off because the amplifiers' outputs sit 53 and 69 mV above vcm in the loop at tt, which lifts the summing node's common mode by 22 mV, and the comparator's thresholds move with that common mode; the slow ramp that fitted the ladder ends holds x1 and x2 at vcm. The quantizer bench at the loop's common modes compresses the thresholds by 10.3 %. This is open (loop_quantizer_gain in signoff/pending).
 
-The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present comparator drawing and 14-unit ends, extracted (`make overload CORNER=tt` and `CORNER=ss_cold`), x1 and x2 are back inside +-150 mV after 14 clocks at tt, which meets the 16-clock criterion, and after 63 clocks at ss_cold, which does not (x2 214 mV after clock 16). The 15-unit ends were not run through it. The Records note has the tables, with the earlier netlist's runs.
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present netlist (`signoff sim signoff/dsm.toml overload`, the run of `make overload`, at tt and ss_cold, extracted leaves), x1 and x2 do not come back inside +-150 mV within 16 clocks at either corner (x2 peaks at 203 and 213 mV after clock 16), because the tone alone already takes x2 beyond 150 mV. The Records note has the tables, with the earlier netlists' runs.
 
 ## Plots
 
@@ -127,7 +127,7 @@ The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and
 
 ## Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of the previous revision. In this revision the quantizer bench was run at ff, 1.08 V, 85 C (0.781 LSB, the same miss as at the sign-off corners), and the channel at ss, 1.32 V, -40 C stopped with a time step too small at 3.996 us. The rest of `make crossings` is not recorded yet (Records, section Corner crossings).
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). The channel met dc_error at ff, 1.08 V, 85 C (311.3 uW); at ss, 1.32 V, -40 C it has no figure yet (Records, section Corner crossings).
 
 ## Noise and power budgets
 
@@ -135,17 +135,17 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 
 | Source | Figure it rests on | V^2 | uV rms |
 |---|---|---|---|
-| quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated, quantizer gain 0.986 in the loop | 6.3e-10 | 25.1 |
+| quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated for a quantizer gain of 1; the loop's 1.112 at tt (open) is not counted | 6.3e-10 | 25.1 |
 | quantizer offsets | 63.9 mV sigma at the input (quantizer_offset, ss_hot, 30 seeds, extracted leaves, clean-clone sign-off run of commit 84d9869), widening the quantization error by 2/3 sigma^2 | 1.58e-9 | 39.7 |
 | sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
 | ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
 | ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
 | total | | 2.95e-9 | 54.3 |
 
-That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt and 45.2 mV at ss_cold; ff_hot was not in when this was written. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt, 45.2 mV at ss_cold and 55.0 mV at ff_hot. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
 Power at 1.2 V, typical, 27 C is in the results above.
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. It takes about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. On the schematic it took about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. With the extracted quantizer leaves it takes about 70 CPU minutes when the cores are shared (Records, section Run time), and the sign-off time-out of the channel is 120 minutes. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.

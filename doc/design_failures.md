@@ -59,6 +59,8 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 
 - **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. The cause is not yet known. The channel at half of full scale settles normally, and the larger-than-ideal x2 swing points at the loop gain around the quantizer, whose summer gain is lower than planned.
 
+- **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). Fix not made yet: bring the amplifiers' output common mode to vcm, or make the thresholds follow the summing node's common mode, and then fit the ladder ends on a ramp at the loop's common mode.
+
 ## Layout
 
 The notes below come from the leaf configurations (`signoff run signoff/comparator.toml`, `ladder.toml` and `summer.toml`) on the drawn and extracted cells.

@@ -45,6 +45,8 @@ Single-thread wall times on this machine, with other simulations sharing the cor
 
 The whole sign-off run was not timed before these changes. Its wall time after them is in the section Sign-off run below.
 
+The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves, more than twice the schematic figure, and the time-out of the channel and overload benches is now 120 minutes. The cause of the slow-down was not looked into: the extraction adds 628 capacitors, 286 of them below 0.1 fF. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
+
 ## Quantizer offset
 
 The quantizer's offset referred to the summer input, with the real summer and the middle comparator on (t4, t4), is 35.5 mV sigma at tt over 30 seeds (`signoff sim signoff/dsm.toml quantizer_offset --corner tt -j 1`, schematic), against the 12 mV of our own row, so the row stays open. A 5 mV step on one device of each class, at tt without mismatch, moved the offset at the summer input by these factors:
@@ -118,6 +120,15 @@ Once the three quantizer leaves were drawn and simulated extracted, the same ref
 
 The ramp steps 18 mV a clock, so each transition is placed within +-9 mV (0.079 LSB). The ends are now 15 units, which scales every threshold by 36/38 from the 14-unit runs; the sign-off run measures them at the four corners. The loop fit with 14-unit ends at tt (`make overload_reference CORNER=tt`, extracted leaves) gave a1 = 0.9988 from u and 0.9983 from the DAC, a2 = 1.9939, alpha = 0.1492, k1 = 2.0076, k2 = 0.5065 and a quantizer gain of 1.0745 from the three middle comparators, with x1 and x2 peaking at 104.0 and 139.2 mV. So the ramp and the loop still disagree by about 10 %, as on the schematic. With the present 15-unit ends, fitted to the ramp, which the quantizer_threshold_error row judges, the same run (scratch copy of the commit that set them) gave a1 = 0.9989 and 0.9982, a2 = 1.9939, alpha = 0.1492, k1 = 2.0086, k2 = 0.5065 and a quantizer gain of 1.112 from five comparators, with x1 and x2 peaking at 124.1 and 176.2 mV, beyond 137 mV (114 mV plus 20 %). The cause of the difference between ramp and loop is not found (loop_quantizer_gain in signoff/pending).
 
+The cause was then found in the common mode. In the overload run at tt with 15-unit ends (below), after the overload and 16 more clocks, the common mode at the end of phase 1 was 0.653 V at x1, 0.669 V at x2 and 0.678 V at the summing node, against the 0.6 V of vcm, while the slow ramp holds x1 and x2 at 0.6 V. Read from the same record at four instants from 9.8 ns before the end of phase 1 to 4.9 ns after it, the loop's quantizer gain stayed between 1.088 and 1.095, so the gain is not an artefact of when the loop fit reads the held sum. Two runs of the quantizer bench at tt with the extracted leaves, in scratch copies of the tree with lines added to print the common mode of the summing node, settled it:
+
+| x1, x2 common mode | Summing node common mode, tracking | threshold_gain_error_pct | Thresholds 2, 4, 5 |
+|---|---|---|---|
+| 0.6 V, 0.6 V (the bench as committed, a short ramp of 6 clocks) | 0.656 V | (short ramp, not read) | (not read) |
+| 0.653 V, 0.669 V (the loop's) | 0.678 V | -10.3 % | -108, 90, 198 mV |
+
+With the loop's common modes the ramp compresses the thresholds by 10.3 %, a quantizer gain of 1.115 against the loop's 1.112, and places thresholds 2, 4 and 5 at -108, 90 and 198 mV (the loop fit: -115, 99 and 199 mV). The comparator weighs the summing node against ladder taps that sit at 0.6 V, so its thresholds move with the summing node's common mode, by about 10 % for 22 mV, and the amplifiers' outputs sit 53 and 69 mV above vcm in the loop. The overload run at ss_cold read 0.666, 0.680 and 0.670 V and a quantizer gain of 1.161 in the same way, so the shift grows at the slow cold corner. The ladder ends were fitted to a ramp that the loop does not see. That is not mended yet (Design failures, section Loop).
+
 Recovery from the overload, on the channel with the extracted leaves (`make overload CORNER=tt` and `CORNER=ss_cold`):
 
 | Netlist | Corner | Last clock outside +-150 mV | Peak x1, x2 after clock 16 | Recovery within 16 clocks |
@@ -126,18 +137,33 @@ Recovery from the overload, on the channel with the extracted leaves (`make over
 | first comparator drawing, 11-unit ends | ss_cold | 8 | 93.0, 126.8 mV | met |
 | present drawing, 14-unit ends | tt | 14 | 117.6, 142.2 mV | met |
 | present drawing, 14-unit ends | ss_cold | 63 | 144.2, 214.3 mV | not met |
+| present drawing, 15-unit ends | tt | 57 | 140.8, 203.4 mV | not met |
+| present drawing, 15-unit ends | ss_cold | 63 | 144.2, 213.3 mV | not met |
 
-With the earlier netlist the miss at tt followed from the low quantizer gain. With the present one, ss_cold no longer recovers although tt does; why ss_cold settles into a larger swing after the overload was not found, and the 15-unit ends were not run through the overload bench; with them the tone alone already takes x2 to 176 mV at tt (reference run above), beyond the 150 mV of the criterion.
+The last two rows are of the present netlist (scratch copies of commit 88387e8, `signoff sim signoff/dsm.toml overload --corner C -j 1`, the same run as the make target). With them neither corner recovers within the 64 clocks of the tone, because the tone alone already takes x2 beyond 150 mV (reference run above). With the first drawing and 11-unit ends the miss at tt followed from the low quantizer gain; with 14-unit ends tt recovered and ss_cold did not, and why ss_cold settled into a larger swing after the overload was not found.
 
 ## Corner crossings
 
-`make crossings` runs the quantizer bench and one nominal comparator_offset sample at five crossings that the sign-off corners leave out (signoff/records, configuration crossings), and the channel at two of them. It has been run only in part, with the extracted quantizer leaves:
+`make crossings` runs the quantizer bench and one nominal comparator_offset sample at five crossings that the sign-off corners leave out (signoff/records, configuration crossings), and the channel at two of them. The runs of the present netlist (15-unit ladder ends, extracted leaves) are each `signoff sim signoff/records/crossings.toml BENCH --corner C -j 1`, one crossing a run in its own scratch copy of commit 88387e8, the runs that the target makes. The quantizer and offset runs shared the cores with five simulations in all and took 2137 to 2333 s each:
 
-| Netlist | Crossing | Bench | Result |
-|---|---|---|---|
-| first comparator drawing, 11-unit ends | ff, 1.08 V, 85 C, bcs passives | quantizer | threshold_error_lsb 0.781, alpha_track 0.141, p2r margin 7.9 ns (missed, as at the sign-off corners then) |
-| first comparator drawing, 11-unit ends | ss, 1.32 V, -40 C, wcs passives | modulator | stopped with a time step too small at node vdd at 3.996 us, 1.8 ns after a falling clock edge |
-| present drawing, 14-unit ends | ff, 1.08 V, 85 C, bcs passives | modulator | mean level 0.5000, dc_error 0.00 %FS, no bubbles, 311.3 uW |
-| present drawing, 14-unit ends | ss, 1.32 V, -40 C, wcs passives | modulator | no figure: ended by signoff's 80-minute time-out while 11 simulations shared the 8 cores, so whether it passed the earlier stop is not known |
+| Crossing | threshold_error_lsb | threshold_gain_error_pct | p2r_margin_ns | alpha_track | Nominal comparator offset |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs passives | 0.166 (met) | -3.3 | 7.55 | 0.1461 | -0.74 mV |
+| ss, 1.32 V, -40 C, wcs passives | 0.151 (met) | +3.2 | 6.80 | 0.1516 | -0.43 mV |
+| ff, 1.08 V, -40 C, bcs passives | 0.324 (missed) | -7.7 | 5.41 | 0.1462 | -0.51 mV |
+| ss, 1.08 V, -40 C, bcs passives | 0.321 (missed) | -7.3 | 6.07 | 0.1463 | -0.43 mV |
+| ff, 1.32 V, 85 C, wcs passives | 0.309 (missed) | +5.4 | 7.41 | 0.1513 | -0.59 mV |
 
-The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck now takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. The two channel runs of the present drawing had 14-unit ladder ends, one unit a side fewer than the present ladder. The quantizer bench at the five crossings with the present netlist and the offset samples are not recorded.
+quantizer_threshold_error (our own row, at most 0.25 LSB) is missed at three of the five crossings, although it is met at the four sign-off corners (0.152 LSB worst). The spread of the thresholds follows the supply: at 1.08 V they close up by 3 to 8 %, at 1.32 V they open by 3 to 5 %, and most at -40 C. That fits the common-mode dependence found in the loop (section Loop coefficients and overload): the comparator's two input pairs see the summing node and the ladder taps at different common modes, and how much that moves a threshold depends on the headroom that the supply leaves. The reset margin and the nominal offset are met everywhere.
+
+The channel runs:
+
+| Netlist | Crossing | Result |
+|---|---|---|
+| first comparator drawing, 11-unit ends | ss, 1.32 V, -40 C, wcs passives | stopped with a time step too small at node vdd at 3.996 us, 1.8 ns after a falling clock edge |
+| present drawing, 14-unit ends | ff, 1.08 V, 85 C, bcs passives | mean level 0.5000, dc_error 0.00 %FS, no bubbles, 311.3 uW |
+| present drawing, 14-unit ends | ss, 1.32 V, -40 C, wcs passives | no figure: ended by the 80-minute time-out while 11 simulations shared the 8 cores |
+| present netlist | ff, 1.08 V, 85 C, bcs passives | mean level 0.5000, dc_error 0.00 %FS, no bubbles, 311.3 uW, 4604 s |
+| present netlist | ss, 1.32 V, -40 C, wcs passives | no figure: ended by the 80-minute time-out at about 72 CPU minutes while six to ten simulations shared the cores (section Run time) |
+
+The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. Whether the present netlist runs through at ss, 1.32 V, -40 C is still not known.
