@@ -85,29 +85,34 @@ These spans come from the clock_gen bench on the schematic (`make bench BENCH=cl
 
 ## Results
 
-This table is from the sign-off run of the previous revision (commit 787e2b2) and has not been redone for this one, whose quantizer leaves are drawn and extracted; the figures of this revision are in the Records note and in signoff/pending. Every value comes from one run of `signoff run signoff/dsm.toml` in a clean clone, as CI runs it, on the schematic with the kit's devices and estimated wire loads, at the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 2e97688, whose design files and drawn leaves are those of this revision; the commit after it changed documents only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 1.17 ns | ss_cold | schematic |
-| comparator_offset_sigma | <= 10 mV | 5.73 mV (sigma of 30 seeds) | ff_hot at 1.08 V | schematic |
-| ota1_dc_gain | >= 60 dB | 63.5 dB | ss_hot | schematic |
+| comparator_resolve_time | <= 10 ns | 4.11 ns (4.00 ns in the comparator configuration) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 7.68 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
+| ota1_dc_gain | >= 60 dB | 63.4 dB | ss_hot | schematic |
 | ota1_phase_margin | >= 60 deg | 63.0 deg | ff_hot | schematic |
-| ota1_hold_phase_margin | >= 45 deg | 53.2 deg | ff_hot | schematic |
-| ota1_cm_phase_margin | >= 45 deg | 74.4 deg | ss_cold | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 54.0 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 74.2 deg | ss_cold | schematic |
 | ota2_dc_gain | >= 60 dB | 62.6 dB | ss_hot | schematic |
-| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
-| ota2_hold_phase_margin | >= 45 deg | 61.7 deg | ff_hot | schematic |
-| ota2_cm_phase_margin | >= 45 deg | 82.4 deg | ss_cold | schematic |
+| ota2_phase_margin | >= 60 deg | 79.8 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 62.6 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 82.2 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.00 %FS (mean level 0.5000) | tt | schematic |
-| dc_error | <= 0.5 %FS | not measured at ss_cold, ss_hot, ff_hot (open) | tt only | schematic |
-| power | <= 700 uW | 322.9 uW | tt | schematic |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.072 LSB | ss_cold | schematic |
-| quantizer_reset_margin (own) | >= 1 ns | 6.77 ns | ff_hot | schematic |
+| dc_error_typical | <= 0.5 %FS | 0.11 %FS (mean level 0.5011) | tt | extracted |
+| dc_error | <= 0.5 %FS | 0.11 %FS (0.00 at ss_hot) | tt, ss_cold, ff_hot | extracted |
+| power | <= 700 uW | 331.6 uW (270.1 to 392.7 uW over the four corners) | tt | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.152 LSB | ss_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 6.03 ns | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 51.0 at tt, 45.2 at ss_cold, 55.0 at ff_hot), missed (open) | ss_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
+| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0006 % | ss_hot | extracted ladder alone |
+| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 (0.1778 at ss_cold) | ff_hot | extracted summer alone |
 | model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
 | dwa_* rows | as locked | not built (open) |  | logic |
+
+DRC and LVS of the three leaves passed in the same run, and the planted ladder fault was caught. The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Loop coefficients and overload
 

@@ -80,6 +80,8 @@ A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sampl
 
 The clean-clone run of commit 7a7674c (`bash .ci/run`, empty HOME, CI=true) took 60 minutes of wall time and about 460 CPU minutes on the 8 cores, with nothing else running.
 
+The clean-clone run of commit 2e97688 (the present netlist, with the 120-minute channel time-out), with nothing else running, passed in 7210 s of wall time: the four channel runs took about 75 to 85 CPU minutes each beside the quantizer bench (42 to 43 minutes a corner) and the 120 quantizer offset samples (2 to 3 minutes each), and two of the channel runs went past the former 80-minute time-out. The spec stage alone took 6969 s. The README and datasheet results come from this run.
+
 The clean-clone run of commit 84d9869 (present comparator drawing, 15-unit ladder ends) started at 21:38 while three record simulations of our own (two channel crossings and the loop reference) shared the cores, and four quantizer crossings were added at 22:52 and stopped at 23:02. Its four channel runs (modulator) were ended by their 80-minute time-out at about 65 CPU minutes each, so dc_error, dc_error_typical and power have no figure from that run and it cannot pass; the cause is the load we added, not a stop of the simulator (their logs end in the operating point, with no error). From the same run, before it ended: pytest 36 passed; the comparator configuration passed (DRC, LVS, resolve time); the quantizer bench met quantizer_threshold_error at every corner (0.111 LSB at tt, 0.112 at ss_cold, 0.152 at ss_hot, 0.151 at ff_hot) and quantizer_reset_margin (7.45, 9.25, 12.89 and 6.03 ns); quantizer_input_offset read 51.0 mV at tt (mean -19.9 mV), 45.2 mV at ss_cold and 63.9 mV at ss_hot over 30 samples each, read from the sample logs before the run ended. The channel at tt and ss_cold was started again alone at 23:15 (scratch copy of that commit) and had not ended when this note was written.
 
 ## Amplifier cross pair under mismatch
