@@ -153,4 +153,4 @@ Power at 1.2 V, typical, 27 C is in the results above.
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. On the schematic it took about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. With the extracted quantizer leaves it takes about 70 CPU minutes when the cores are shared (Records, section Run time), and the sign-off time-out of the channel is 120 minutes. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. On the schematic it took about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. With the extracted quantizer leaves it takes 70 to 85 CPU minutes when the cores are shared (Records, section Run time), and the sign-off time-out of the channel is 120 minutes. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.

@@ -45,7 +45,7 @@ Single-thread wall times on this machine, with other simulations sharing the cor
 
 The whole sign-off run was not timed before these changes. Its wall time after them is in the section Sign-off run below.
 
-The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves, more than twice the schematic figure, and the time-out of the channel and overload benches is now 120 minutes. The cause of the slow-down was not looked into: the extraction adds 628 capacitors, 286 of them below 0.1 fF. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
+The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves (75 to 85 in the sign-off run below), more than twice the schematic figure, and the time-out of the channel and overload benches is now 120 minutes. The cause of the slow-down was not looked into: the extraction adds 628 capacitors, 286 of them below 0.1 fF. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
 
 ## Quantizer offset
 
