@@ -109,7 +109,7 @@ rsn sn vcm 1e12 noisy=0
 * hold alone leaves them where leakage puts them, and a held cmfb or g1 leaves the common mode
 * open at DC with a gain near 1000. Each node therefore gets the DC condition that its
 * switches enforce, through 1e14 H chokes that are open above 1 mHz and add no noise:
-* inputs at vcmx, g1 at the mean of xa and xb, outputs at cmfb + vcm - vbp. The sources vga,
+* inputs at vcmx, g1 at the mean of xa and xb, outputs at cmfb + vcm - cref. The sources vga,
 * vgb and vcmo add the offsets that the clocked transient shows across the switched
 * capacitors, so the operating point lands on the clocked levels. The summing node of the
 * summer floats in phase 1 and gets its reset level the same way.
@@ -125,7 +125,7 @@ vga gta xota.g1 dc 0
 lgb xota.xb lgb 1e14
 rgb lgb gtb 1e-3
 vgb gtb xota.g1 dc 0
-ecm cmk xota.cmfb vcm vbp 1
+ecm cmk xota.cmfb vcm xota.cref 1
 vcmo cmo cmk dc 0
 lcp oap lcp 1e14
 rcp lcp cmo 1e-3
@@ -151,7 +151,7 @@ vhc hcm 0 dc 0 ac 0
 ven en 0 dc 1 pwl(0 1 2n 1 3n 0)
 vtfb tfb 0 dc 1
 btg 0 xota.g1 i = v(en)*(0.5*(v(xota.xa) + v(xota.xb)) - v(xota.g1))
-btc 0 xota.cmfb i = v(en)*(0.5*(v(oap) + v(oan)) - v(vcm) + v(vbp) - v(xota.cmfb))
+btc 0 xota.cmfb i = v(en)*(0.5*(v(oap) + v(oan)) - v(vcm) + v(xota.cref) - v(xota.cmfb))
 bfp fbp 0 v = v(vcmx) - 0.05*v(tfb)*(v(oap) - v(oan))
 bfn fbn 0 v = v(vcmx) + 0.05*v(tfb)*(v(oap) - v(oan))
 
@@ -195,8 +195,8 @@ meas tran cmfb_hold find v(xota.cmfb) at=5931n
 meas tran g1_hold find v(xota.g1) at=5931n
 meas tran xa_hold find v(xota.xa) at=5931n
 meas tran xb_hold find v(xota.xb) at=5931n
-let vnend = length(v(vbp)) - 1
-let cmref = v(vcm)[vnend] - v(vbp)[vnend]
+let vnend = length(v(xota.cref)) - 1
+let cmref = v(vcm)[vnend] - v(xota.cref)[vnend]
 let g1_offset_int = 0.5*(xa_int + xb_int) - g1_int
 let out_offset_int = 0.5*(oap_int + oan_int) - cmfb_int - cmref
 let g1_offset_hold = 0.5*(xa_hold + xb_hold) - g1_hold

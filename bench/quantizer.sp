@@ -71,6 +71,10 @@ xl4 vdd q4 qload
 xl5 vdd q5 qload
 xl6 vdd q6 qload
 
+* reltol 1e-3, against the configuration's 1e-4, halves the run time. At tt and ss_hot it placed
+* every one of the fourteen transitions on the same clock and at the same y (within 1 uV) as 1e-4,
+* and moved the p2r margins by up to 0.17 ns (Records, section Run time).
+.option reltol=1e-3
 .tran 1n {tstop}
 .csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
 

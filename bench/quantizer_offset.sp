@@ -71,11 +71,12 @@ save v(q) v(qb)
 
 * BINARY SEARCH
 * q high means u beat the comparator's threshold, so the trip point lies below.
-* 13 steps over +-256 mV leave 0.0625 mV of resolution.
+* 10 steps over +-256 mV leave 0.5 mV of resolution, a 24th of the 12 mV row. They are the first
+* ten trials of the former 13-step search (0.06 mV), so a result moves by at most 0.25 mV.
 let lo = -256m
 let hi = 256m
 let step = 0
-while step < 13
+while step < 10
   let mid = 0.5*(lo+hi)
   alterparam vin = $&mid
   reset

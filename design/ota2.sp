@@ -37,6 +37,18 @@ xms1np r1n p2b xb vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xms2nn r1n p1 g1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms2np r1n p1b g1 vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* CMFB REFERENCE
+* Two fingers of xm6 and one each of xm8 and xm10, the output stage's ratio, with the same gate
+* voltages, carry a third of one side's current; the CMFB half of the load is diode-connected, so
+* cref is the gate voltage that xm10 needs to balance xm6 against xm8. The switched-capacitor CMFB
+* uses cref in place of vbp, which left the outputs 27 to 79 mV above vcm when xm6 did not carry the
+* current of its design; with cref they sit 10 mV below to 33 mV above it (ota2_loop at the four
+* corners, schematic). The replica's drains stand at the diode voltage, not at vcm, which leaves that rest.
+xm6r cref g1 vss vss sg13_lv_nmos w=6u l=1.5u ng=2 as=1.53p ad=1.02p ps=10.02u pd=6.68u ; two fingers of xm6, 10 uA
+xm8r cref vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of xm8
+xm10r cref cref vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of xm10, diode
+xcref cref vdd cap_cmim w=11.5u l=11.5u ; 200 fF, holds cref against the CMFB switches' charge
+
 * OUTPUT COMMON MODE
 xcsp outp cmfb cap_cmim w=5.72u l=5.72u
 xcsn outn cmfb cap_cmim w=5.72u l=5.72u
@@ -48,16 +60,16 @@ xms4pn rbp p2 cmfb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=
 xms4pp rbp p2b cmfb vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms5pn rap p1 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms5pp rap p1b vcm vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms6pn rbp p1 vbp vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms6pp rbp p1b vbp vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms6pn rbp p1 cref vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms6pp rbp p1b cref vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms3nn ran p2 outn vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms3np ran p2b outn vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms4nn rbn p2 cmfb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms4np rbn p2b cmfb vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms5nn ran p1 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms5np ran p1b vcm vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms6nn rbn p1 vbp vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms6np rbn p1b vbp vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms6nn rbn p1 cref vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms6np rbn p1b cref vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRING
 xcw1 xa vss cparasitic c=5f
@@ -67,4 +79,5 @@ xcw4 outn vss cparasitic c=5f
 xcw5 tail vss cparasitic c=3f
 xcw6 g1 vss cparasitic c=3f
 xcw7 cmfb vss cparasitic c=3f
+xcw8 cref vss cparasitic c=3f
 .ends ota2

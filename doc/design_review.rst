@@ -65,7 +65,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E2
      - The channel took 31 to 33 minutes on one thread and the quantizer bench 25 minutes a corner, against a CI aim of 30 minutes for everything.
      - CI time
-     - The quantizer bench ramps over 50 clocks instead of 100 and the offset search takes 10 steps instead of 13. The channel cannot be shortened by count without leaving its 32 settling and 256 counted clocks, and its step cap adds about 10 %.
+     - The quantizer bench ramps over 50 clocks instead of 100 and the offset search takes 10 steps instead of 13. The channel cannot be shortened by count without leaving its 32 settling and 256 counted clocks, and its step cap adds about 10 %. With the extracted leaves the sign-off run grew to 7210 s, and the next landing check ended it at 120 minutes; the quantizer bench then moved to reltol 1e-3 (every transition on the same clock as 1e-4 at tt and ss_hot) and the quantizer offset search to 10 steps (0.5 mV). The extraction's cost was measured: 1.44 times, all in device evaluation of the comparator's drawn fingers and dummies, with the same time points.
      - Records, sections Run time and Sign-off run
    * - E3
      - With the summer's gain at 0.168, the comparator's 5.7 mV offset is about 34 mV referred to the modulator input, and a behavioural loop with that offset predicts 66.5 dB for the worst of eight draws.
@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E4
      - The overload bench read x1 and x2 of 193 and 223 mV after clock 16, against the 114 mV of the ideal loop.
      - loop coefficients not shown
-     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly through a coupling from each comparator's output to its input riser, which was redrawn; the ends were then refitted to the slow ramp (15 units). The ramp and the loop fit still disagree by about 10 % (quantizer gain 1.112 in the loop with the 15-unit ends, x2 176 mV). The cause is the common mode: the amplifiers' outputs sit 53 and 69 mV above vcm in the loop, the ramp holds them at vcm, and the comparator's thresholds move with the summing node's common mode; the ramp at the loop's common modes compresses them by 10.3 %. Not mended yet, so recovery is missed at tt and ss_cold (loop_quantizer_gain and overload_recovery in signoff/pending).
+     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly through a coupling from each comparator's output to its input riser, which was redrawn; the ends were then refitted to the slow ramp (15 units). The ramp and the loop fit still disagree by about 10 % (quantizer gain 1.112 in the loop with the 15-unit ends, x2 176 mV). The cause is the common mode: the amplifiers' outputs sat 53 and 69 mV above vcm in the loop, the ramp holds them at vcm, and the comparator's thresholds move with the summing node's common mode; the ramp at the loop's common modes compresses them by 10.3 %. Each amplifier's CMFB now takes its reference from a replica of its output stage, which brought the loop's quantizer gain to 1.0445 (x1 and x2 114.2 and 138.8 mV) and recovery at tt to 10 clocks; ss_cold still misses recovery (20 clocks), and x2 is still 21.8 % above plan (loop_quantizer_gain and overload_recovery in signoff/pending).
      - make overload_reference and make overload at tt and ss_cold; Records, section Loop coefficients and overload
    * - E5
      - The amplifier benches carried their own copies of the integrator networks and of the summer, so a change of the array, the summer or a switch left them stale (the copied summer understated ota1's hold margin by about 3 deg).
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E7
      - The quantizer, offset and channel benches had not been run at the corner crossings.
      - corners not closed
-     - The quantizer bench and one nominal offset sample at five crossings, and the channel at two, are a make target (make crossings), recorded for the present netlist. The quantizer's threshold error is missed at three crossings (0.31 to 0.32 LSB, the thresholds following the supply), the channel met dc_error at ff, 1.08 V, 85 C, and at ss, 1.32 V, -40 C the channel has no figure (time-out under load) (crossings_quantizer_threshold and crossings_channel in signoff/pending).
+     - The quantizer bench and one nominal offset sample at five crossings, and the channel at two, are a make target (make crossings), recorded for the present netlist. The quantizer's threshold error is missed at three crossings (0.31 to 0.32 LSB, the thresholds following the supply), and the channel met dc_error at ff, 1.08 V, 85 C and, with the 120-minute time-out, at ss, 1.32 V, -40 C (crossings_quantizer_threshold in signoff/pending).
      - make crossings; Records, section Corner crossings
    * - E8
      - The operating points of the AC and noise benches converged only through ngspice's transient fallback, so the gain, margins and noise rested on a point that might float.

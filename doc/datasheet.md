@@ -29,7 +29,7 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 |---|---|
 | clock_gen | non-overlapping phases p1, p1d, p2, p2d with complements, comparator strobe ckq, late summer reset p2r from a delay chain, buffered reset |
 | bias | diode-connected PMOS on the ibias pin, filtered by rppd and MIM, sets vbp for both amplifiers |
-| ota1, ota2 | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on each stage |
+| ota1, ota2 | fully differential two-stage Miller OTA, PMOS input, switched-capacitor CMFB on each stage, the output one referenced to a replica of the output stage |
 | dac_unit | one 286 fF unit of the merged input and DAC array, with its input switches, its vrefp and vrefn switches and its gating p2d AND sel[k] |
 | integrator1_network | 7 dac_unit instances a side, Cint1 of 2 pF, top-plate switches and reset |
 | integrator1 | integrator1_network and ota1 |
@@ -116,9 +116,9 @@ DRC and LVS of the three leaves passed in the same run, and the planted ladder f
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the present comparator drawing and the 15-unit ladder ends, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.009, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.112, with x1 and x2 peaking at 124 and 176 mV against the 114 mV of the ideal loop. The quantizer gain is off because the amplifiers' outputs sit 53 and 69 mV above vcm in the loop at tt, which lifts the summing node's common mode by 22 mV, and the comparator's thresholds move with that common mode; the slow ramp that fitted the ladder ends holds x1 and x2 at vcm. The quantizer bench at the loop's common modes compresses the thresholds by 10.3 %. This is open (loop_quantizer_gain in signoff/pending).
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch run of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the present comparator drawing, the 15-unit ladder ends and the amplifiers' CMFB reference from their output-stage replicas, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.008, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.0445, with x1 and x2 peaking at 114.2 and 138.8 mV against the 114 mV of the ideal loop. Before the replica the outputs sat 53 and 69 mV above vcm in the loop, the comparator's thresholds moved with the summing node's common mode, and the quantizer gain was 1.112 (x2 176 mV). x2 is still 21.8 % above plan, against the 20 % the review allows; this stays open (loop_quantizer_gain in signoff/pending).
 
-The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present netlist (`signoff sim signoff/dsm.toml overload`, the run of `make overload`, at tt and ss_cold, extracted leaves), x1 and x2 do not come back inside +-150 mV within 16 clocks at either corner (x2 peaks at 203 and 213 mV after clock 16), because the tone alone already takes x2 beyond 150 mV. The Records note has the tables, with the earlier netlists' runs.
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present design files (`signoff sim signoff/dsm.toml overload`, the run of `make overload`, at tt and ss_cold, extracted leaves, scratch runs), x1 and x2 come back inside +-150 mV within 10 clocks at tt (peaks of 103.6 and 129.4 mV after clock 16), and not within 16 clocks at ss_cold (last clock outside: 20; peaks of 142.8 and 169.6 mV). The Records note has the tables, with the earlier netlists' runs.
 
 ## Plots
 
@@ -132,7 +132,7 @@ The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and
 
 ## Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). The channel met dc_error at ff, 1.08 V, 85 C (311.3 uW); at ss, 1.32 V, -40 C it has no figure yet (Records, section Corner crossings).
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). With the present design files the channel met dc_error at ff, 1.08 V, 85 C (0.00 %FS, 329.5 uW) and at ss, 1.32 V, -40 C (0.00 %FS, 359.0 uW) (Records, section Corner crossings).
 
 ## Noise and power budgets
 

@@ -53,14 +53,14 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 ## Channel
 
 - **Channel transient too slow.** With the configuration's gear integration at reltol 1e-4, 3.5 us of the channel took 4.6 minutes, so the 300-clock run would take about an hour. The channel and overload benches use gear at reltol 1e-3, about twice as fast.
-- **Channel twice as slow with the extracted leaves.** The channel run took 29 minutes on one thread on the schematic and 75 to 85 CPU minutes with the drawn comparator, ladder and summer extracted, so signoff's 80-minute time-out ended four of six runs on shared cores and went close in a whole sign-off run. Cause not looked into (the extraction adds 628 capacitors, 286 of them below 0.1 fF). Fix so far: the channel and overload time-out is 120 minutes; the run time itself is not reduced (Records, section Run time).
+- **Channel slower with the extracted leaves, and a sign-off run past 120 minutes.** The channel run took 75 to 85 CPU minutes in a whole sign-off run with the drawn comparator, ladder and summer extracted, so signoff's 80-minute time-out ended four of six runs on shared cores, and the whole run took 7210 s and was ended at 120 minutes in the landing check. Cause, measured on 36 clocks at tt: the extraction costs 1.44 times, all in device evaluation, because each drawn comparator is 63 transistors (separate fingers of the common-centroid pairs and the latch, and four dummies) against 31; time points and iterations are the same, and the rest of the run time is eight simulations sharing the cores. Fix: the channel and overload time-out is 120 minutes, and the quantizer bench (reltol 1e-3, every transition unchanged at tt and ss_hot) and the quantizer offset search (10 steps) were shortened (Records, section Run time).
 - **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). Writing out every accepted time point of a stopped run at ss_hot showed that each stop followed gear stretching its step to the 19.5 ns print step in a quiet phase. Both channel decks now cap the step at 1 ns, and the channel ran through at every corner (Records, section Channel through every corner). Both decks also share one include for their sources, with 1 ohm and 1 nF at the supply pin.
 
 ## Loop behaviour
 
-- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. That first run was on the schematic with the earlier summer; with the extracted leaves and 15-unit ladder ends it is still missed at tt and ss_cold (x2 203 and 213 mV after clock 16), and the cause is now the quantizer gain of the next note. Fix not made yet.
+- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. That first run was on the schematic with the earlier summer; with the extracted leaves and 15-unit ladder ends it was still missed at tt and ss_cold (x2 203 and 213 mV after clock 16), through the quantizer gain of the next note. With the amplifiers' common mode mended it recovers at tt in 10 clocks and still misses at ss_cold (20 clocks, x2 170 mV after clock 16).
 
-- **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). The same dependence on supply and temperature makes the ramp miss 0.25 LSB at three corner crossings (0.31 to 0.32 LSB; Records, section Corner crossings). Fix not made yet: bring the amplifiers' output common mode to vcm, or make the thresholds follow the summing node's common mode, and then fit the ladder ends on a ramp at the loop's common mode.
+- **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). The same dependence on supply and temperature makes the ramp miss 0.25 LSB at three corner crossings (0.31 to 0.32 LSB; Records, section Corner crossings). Fix, in part: each amplifier's CMFB took vbp as the gate voltage that its half of the load needs, but the output driver did not carry the current of its design, so the outputs sat 25 to 79 mV above vcm over the corners. A replica of one finger of each output-stage device, with the CMFB device diode-connected, now gives that reference (cref), and the outputs sit 9 mV below to 33 mV above vcm. The loop's quantizer gain at tt fell from 1.112 to 1.0445 and the overload recovers at tt in 10 clocks, but x2 still peaks 21.8 % above plan and ss_cold still misses recovery (Records, section Loop coefficients and overload). Not done: making the comparator's two pairs see the same common mode.
 
 ## Layout
 

@@ -45,7 +45,25 @@ Single-thread wall times on this machine, with other simulations sharing the cor
 
 The whole sign-off run was not timed before these changes. Its wall time after them is in the section Sign-off run below.
 
-The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves (75 to 85 in the sign-off run below), more than twice the schematic figure, and the time-out of the channel and overload benches is now 120 minutes. The cause of the slow-down was not looked into: the extraction adds 628 capacitors, 286 of them below 0.1 fF. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
+The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves (75 to 85 in the sign-off run below), and the time-out of the channel and overload benches is now 120 minutes. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
+
+The cause was then measured. The channel deck cut to the release plus 24 clocks (36 clocks) ran at tt, single-threaded, once with the three leaves extracted and once with their schematics (two scratch copies of commit 68f3e4f with the tran stop lowered and `rusage all` added, run side by side with one other simulation on the cores):
+
+| Netlist | Wall | Equations | Accepted time points | Newton iterations | Device evaluation (matrix load) |
+|---|---|---|---|---|---|
+| schematic leaves | 314 s | 2452 | 12182 | 58586 | 276 s |
+| extracted leaves | 454 s | 3212 | 12361 | 58172 | 395 s |
+
+The extraction costs 1.44 times, and all of it in device evaluation: the time points and iterations are the same within 1.5 %, so the small extracted capacitors do not shorten the steps. Each drawn comparator is 63 transistors against 31 on the schematic (the common-centroid input pairs and the latch are drawn as separate fingers, and four dummies), so the seven comparators add 224 of the channel's transistors. At that rate a whole channel run alone takes about 63 minutes; the 75 to 85 minutes of the sign-off runs come from eight simulations sharing the cores. The 29 minutes of the earlier table were the schematic before the larger comparator of the quantizer offset attempts, so the figure of more than twice mixed two changes.
+
+The sign-off run of commit 2e97688 took 7210 s, and the same run after it was ended at 120 minutes in the landing check, so the long benches were shortened again by count and by a setting checked decision by decision:
+
+| Bench | Before | After | What changed |
+|---|---|---|---|
+| quantizer, one corner | 40 to 43 min in the sign-off run of 2e97688 | 18 min at tt with four to seven other simulations on the cores | reltol 1e-3 in the deck, against the configuration's 1e-4 |
+| quantizer_offset, one sample | 134 s at tt beside two other simulations (scratch copy of 68f3e4f, two samples), 2 to 3 min in the sign-off run | about 103 s, estimated from the same run's trial time (about 3 s of set-up and 10 s a trial); not timed | 10 bisection steps (0.5 mV) instead of 13 (0.06 mV) |
+
+The quantizer at tt with reltol 1e-3 (scratch copy of 68f3e4f, `signoff sim signoff/dsm.toml quantizer --corner tt -j 1`) placed all fourteen transitions on the same clock and at the same y within 1 uV as the sign-off run of 2e97688 at 1e-4, so threshold_error_lsb is 0.111159 LSB in both; the p2r margins moved by 0.03 to 0.15 ns (7.63 ns least, against 7.45). At ss_hot, the corner of the largest threshold error, the same held (fourteen transitions on the same clocks, 0.151562 LSB in both, margins moved by up to 0.17 ns). The ten-step offset search runs the first ten trials of the thirteen-step one, so each result moves by at most 0.25 mV. The ten-step search was also run at reltol 1e-3 (two samples at tt, scratch copy): one sample moved from -49.47 to -52.75 mV, more than the resolution, so the offset bench keeps 1e-4.
 
 ## Quantizer offset
 
@@ -141,8 +159,21 @@ Recovery from the overload, on the channel with the extracted leaves (`make over
 | present drawing, 14-unit ends | ss_cold | 63 | 144.2, 214.3 mV | not met |
 | present drawing, 15-unit ends | tt | 57 | 140.8, 203.4 mV | not met |
 | present drawing, 15-unit ends | ss_cold | 63 | 144.2, 213.3 mV | not met |
+| present drawing, 15-unit ends, CMFB reference from the output-stage replica | tt | 10 | 103.6, 129.4 mV | met |
+| present drawing, 15-unit ends, CMFB reference from the output-stage replica | ss_cold | 20 | 142.8, 169.6 mV | not met |
 
 The last two rows are of the present netlist (scratch copies of commit 88387e8, `signoff sim signoff/dsm.toml overload --corner C -j 1`, the same run as the make target). With them neither corner recovers within the 64 clocks of the tone, because the tone alone already takes x2 beyond 150 mV (reference run above). With the first drawing and 11-unit ends the miss at tt followed from the low quantizer gain; with 14-unit ends tt recovered and ss_cold did not, and why ss_cold settled into a larger swing after the overload was not found.
+
+The amplifiers' common mode was then mended. Each amplifier's switched-capacitor CMFB used to charge its capacitors to vcm - vbp, which brings the outputs to vcm only if the CMFB half of the load needs exactly vbp to balance the output driver against the fixed half, and it did not (the outputs sat 25 to 79 mV above vcm in ota1_loop and ota2_loop over the four corners). A replica of one finger of each output-stage device (two driver fingers in ota2), with the driver's gate on g1 and the CMFB device diode-connected, now gives the reference cref in its place. ota1_loop and ota2_loop at the four corners (scratch copy of 68f3e4f with the change, `signoff sim signoff/dsm.toml ota1_loop --corner C -j 1`, schematic) put the outputs' common mode at:
+
+| Corner | ota1 before | ota1 with cref | ota2 before | ota2 with cref |
+|---|---|---|---|---|
+| tt | 0.642 V | 0.606 V | 0.648 V | 0.609 V |
+| ss_cold | 0.666 V | 0.591 V | 0.679 V | 0.590 V |
+| ss_hot | 0.652 V | 0.592 V | 0.659 V | 0.591 V |
+| ff_hot | 0.625 V | 0.622 V | 0.627 V | 0.633 V |
+
+What is left comes from the replica's drains, which stand at the diode voltage and not at vcm, most at ff_hot with 1.32 V. Every amplifier row stayed met at those four runs (least margins: ota1 phase margin 63.05 deg at ff_hot, ota2 gain 62.67 dB at ss_hot), and ota1_noise at ss_hot read 23.99 uV as before. With it the reference run at tt (`make overload_reference CORNER=tt`, extracted leaves, 15-unit ends) fitted a1 = 0.9988 from u and 0.9982 from the DAC, a2 = 1.9936, alpha = 0.1492, k1 = 2.0076, k2 = 0.5065 and a quantizer gain of 1.0445 from five comparators (1.112 before), with x1 and x2 peaking at 114.2 and 138.8 mV (124 and 176 before). x2 is still 21.8 % above 114 mV, just past the 20 % of the review, and the rest of the quantizer gain is the summing node's own common mode, which sits above the ladder taps even in the ramp. The overload then recovered at tt in 10 clocks, and at ss_cold not within 16 (the last two rows above; scratch copies, the runs of `make overload`).
 
 ## Corner crossings
 
@@ -167,5 +198,9 @@ The channel runs:
 | present drawing, 14-unit ends | ss, 1.32 V, -40 C, wcs passives | no figure: ended by the 80-minute time-out while 11 simulations shared the 8 cores |
 | present netlist | ff, 1.08 V, 85 C, bcs passives | mean level 0.5000, dc_error 0.00 %FS, no bubbles, 311.3 uW, 4604 s |
 | present netlist | ss, 1.32 V, -40 C, wcs passives | no figure: ended by the 80-minute time-out at about 72 CPU minutes while six to ten simulations shared the cores (section Run time) |
+| present netlist with the CMFB reference from the replica | ff, 1.08 V, 85 C, bcs passives | dc_error 0.00 %FS, 329.5 uW, 4351 s |
+| present netlist with the CMFB reference from the replica | ss, 1.32 V, -40 C, wcs passives | dc_error 0.00 %FS, 359.0 uW, 4994 s |
+
+The last two rows are scratch copies of the present design files (`signoff sim signoff/records/crossings.toml modulator --corner C -j 1`, the second line of make crossings, one corner a copy, 120-minute time-out, six to seven simulations on the cores). In the same way the channel at ss_cold met dc_error with 0.1116 %FS and 278.8 uW in 4748 s.
 
 The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. Whether the present netlist runs through at ss, 1.32 V, -40 C is still not known.
