@@ -18,27 +18,27 @@ The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the 
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 2e97688, whose design files and drawn leaves are those of this revision; the commit after it changed documents only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 01a26fb, whose design files and drawn leaves are those of this revision; the commit after it changed documents only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
 | comparator_resolve_time | <= 10 ns | 4.11 ns (4.00 ns in the comparator configuration) | ss_cold | extracted |
 | comparator_offset_sigma | <= 10 mV | 7.68 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
-| ota1_dc_gain | >= 60 dB | 63.4 dB | ss_hot | schematic |
-| ota1_phase_margin | >= 60 deg | 63.0 deg | ff_hot | schematic |
-| ota1_hold_phase_margin | >= 45 deg | 54.0 deg | ff_hot | schematic |
-| ota1_cm_phase_margin | >= 45 deg | 74.2 deg | ss_cold | schematic |
-| ota2_dc_gain | >= 60 dB | 62.6 dB | ss_hot | schematic |
-| ota2_phase_margin | >= 60 deg | 79.8 deg | ff_hot | schematic |
-| ota2_hold_phase_margin | >= 45 deg | 62.6 deg | ff_hot | schematic |
-| ota2_cm_phase_margin | >= 45 deg | 82.2 deg | ss_cold | schematic |
+| ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
+| ota1_phase_margin | >= 60 deg | 63.1 deg | ff_hot | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 53.9 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 71.3 deg | ss_cold | schematic |
+| ota2_dc_gain | >= 60 dB | 62.7 dB | ss_hot | schematic |
+| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 62.5 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 77.9 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.11 %FS (mean level 0.5011) | tt | extracted |
-| dc_error | <= 0.5 %FS | 0.11 %FS (0.00 at ss_hot) | tt, ss_cold, ff_hot | extracted |
-| power | <= 700 uW | 331.6 uW (270.1 to 392.7 uW over the four corners) | tt | extracted |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted |
+| dc_error | <= 0.5 %FS | 0.11 %FS (0.00 at tt, ss_hot and ff_hot) | ss_cold | extracted |
+| power | <= 700 uW | 349.4 uW | tt | extracted |
 | quantizer_threshold_error (own) | <= 0.25 LSB | 0.152 LSB | ss_hot | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 6.03 ns | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 51.0 at tt, 45.2 at ss_cold, 55.0 at ff_hot), missed (open) | ss_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 6.06 ns | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 45.2 mV least, at ss_cold), missed (open) | ss_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0006 % | ss_hot | extracted ladder alone |
 | summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 (0.1778 at ss_cold) | ff_hot | extracted summer alone |

@@ -45,7 +45,7 @@ Single-thread wall times on this machine, with other simulations sharing the cor
 
 The whole sign-off run was not timed before these changes. Its wall time after them is in the section Sign-off run below.
 
-The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves (75 to 85 in the sign-off run below), and the time-out of the channel and overload benches is now 120 minutes. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
+The table above is of the schematic quantizer. With the extracted comparator, ladder and summer, six channel-length runs (the channel at tt, ss_cold, ss_hot, ff_hot and two crossings, each `signoff sim ... modulator --corner C -j 1` in its own scratch copy of commit 88387e8) shared the eight cores with two overload runs and up to three quantizer runs. Two ended in 4604 s and 4638 s of wall time; the other four had used about 72 CPU minutes each when signoff's 80-minute time-out, set for the schematic channel, ended them. A channel run therefore takes about 70 CPU minutes with the extracted leaves (75 to 95 in the sign-off runs below), and the time-out of the channel and overload benches is now 120 minutes. Two quantizer crossings run at low priority beside them also hit their 60-minute time-out; run again at normal priority with five simulations on the cores, the quantizer bench and its offset sample took 2137 to 2333 s a crossing (section Corner crossings).
 
 The cause was then measured. The channel deck cut to the release plus 24 clocks (36 clocks) ran at tt, single-threaded, once with the three leaves extracted and once with their schematics (two scratch copies of commit 68f3e4f with the tran stop lowered and `rusage all` added, run side by side with one other simulation on the cores):
 
@@ -98,7 +98,9 @@ A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sampl
 
 The clean-clone run of commit 7a7674c (`bash .ci/run`, empty HOME, CI=true) took 60 minutes of wall time and about 460 CPU minutes on the 8 cores, with nothing else running.
 
-The clean-clone run of commit 2e97688 (the present netlist, with the 120-minute channel time-out), with nothing else running, passed in 7210 s of wall time: the four channel runs took about 75 to 85 CPU minutes each beside the quantizer bench (42 to 43 minutes a corner) and the 120 quantizer offset samples (2 to 3 minutes each), and two of the channel runs went past the former 80-minute time-out. The spec stage alone took 6969 s. The README and datasheet results come from this run.
+The clean-clone run of commit 01a26fb (CMFB reference from the replica, quantizer bench at reltol 1e-3, ten-step offset search), with nothing else running, passed in 6718 s of wall time: the four channel runs started 14 minutes in and took 84 to 95 minutes each beside the quantizer bench (23 to 24 minutes a corner, against 40 to 43 before) and the 120 offset samples, which ran from minute 41 to minute 110. The channel is now the critical path and the margin to CI's 120 minutes is only about 8 minutes. The README and datasheet results come from this run.
+
+The clean-clone run of commit 2e97688 (the present netlist, with the 120-minute channel time-out), with nothing else running, passed in 7210 s of wall time: the four channel runs took about 75 to 85 CPU minutes each beside the quantizer bench (42 to 43 minutes a corner) and the 120 quantizer offset samples (2 to 3 minutes each), and two of the channel runs went past the former 80-minute time-out. The spec stage alone took 6969 s, and the landing check of that stop ended it at 120 minutes.
 
 The clean-clone run of commit 84d9869 (present comparator drawing, 15-unit ladder ends) started at 21:38 while three record simulations of our own (two channel crossings and the loop reference) shared the cores, and four quantizer crossings were added at 22:52 and stopped at 23:02. Its four channel runs (modulator) were ended by their 80-minute time-out at about 65 CPU minutes each, so dc_error, dc_error_typical and power have no figure from that run and it cannot pass; the cause is the load we added, not a stop of the simulator (their logs end in the operating point, with no error). From the same run, before it ended: pytest 36 passed; the comparator configuration passed (DRC, LVS, resolve time); the quantizer bench met quantizer_threshold_error at every corner (0.111 LSB at tt, 0.112 at ss_cold, 0.152 at ss_hot, 0.151 at ff_hot) and quantizer_reset_margin (7.45, 9.25, 12.89 and 6.03 ns); quantizer_input_offset read 51.0 mV at tt (mean -19.9 mV), 45.2 mV at ss_cold and 63.9 mV at ss_hot over 30 samples each, read from the sample logs before the run ended. The channel at tt and ss_cold was started again alone at 23:15 (scratch copy of that commit) and had not ended when this note was written.
 
