@@ -20,7 +20,8 @@ xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 * comparators as a decision leaves them, so the reset kick at the fall of ckq, 1 ns before p2r opens, is included.
 * p1d then tracks for 35 ns, ckq strobes 0.3 ns after p1d opens, and p2r resets the summer 12 ns after the strobe.
 * The summer settles in well under 35 ns, so the channel's 75 ns of tracking is not simulated.
-* q is read 33 ns after the strobe, so a near-metastable trial still ends at a rail.
+* q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
+* that has not reached a rail by then is an error, never a decision.
 vp2r p2rs 0 pwl(0 {vdd} 12n {vdd} 12.2n 0 60.3n 0 60.5n {vdd})
 rp2r p2rs p2r 50
 vp2rb p2rbs 0 pwl(0 0 12n 0 12.2n {vdd} 60.3n {vdd} 60.5n 0)
@@ -64,7 +65,8 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq vdd q qload
 xlqb vdd qb qload
 
-.tran 0.5n 82n
+* The step cap stays at the 0.5 ns that the former stop time of 82 ns gave.
+.tran 0.5n 64n 0 0.5n
 
 .control
 save v(q) v(qb)
@@ -82,8 +84,11 @@ while step < 10
   reset
   run
   let qdiff_t = v(q)-v(qb)
-  meas tran qdiff find qdiff_t at=81.9n
+  meas tran qdiff find qdiff_t at=63.9n
   set qdec = $&qdiff
+  if abs(qdiff) < 0.9*v(vdd)[0]
+    echo "Error: trial $&step not resolved at the read, q - qb = $&qdiff V"
+  end
   destroy all
   if $qdec > 0
     let hi = mid

@@ -49,14 +49,14 @@ DRC and LVS of the three leaves passed in the same run, and the planted ladder f
 
 ## Use
 
-On a fresh machine with the kit in $PDK_ROOT, ngspice and signoff on the PATH (`bash .ci/run` installs pytest first and then runs `make test`):
+On a fresh machine with the kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME, and ngspice (with its d_cosim plug-in for Icarus), Icarus Verilog, Yosys, OpenROAD and signoff on the PATH (`bash .ci/run` installs pytest first and then runs `make test`):
 
 | Command | What it does |
 |---|---|
-| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, printing the mean code error and power (CORNER=ss_cold for another corner) |
+| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 70 minutes on one thread (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
-`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner, and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
+`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 10 minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
 
 | Target | Run |
 |---|---|
@@ -77,7 +77,10 @@ The project needs the `signoff` command, which judges every row of the specifica
 | design/ | one subcircuit a file |
 | bench/ | ngspice testbenches, one for each row and a few of our own |
 | layout/ | the klayout.db script that draws the comparator, the ladder and the summer |
-| scripts/ | post scripts (mean code and power, loop path gains) and the plot scripts |
+| scripts/ | the channel and model command benches, the model's parameter extraction, SNDR, mean code and power, loop path gains, the DWA scripts and the plot scripts |
 | signoff/ | sign-off configurations (the modulator, and one for each drawn leaf), the locked limits, the open items, and record configurations under signoff/records |
+| rtl/ | the data-weighted averaging logic and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the loop and its testbench |
+| flow/ | the OpenROAD flow configuration and constraints of the DWA |
 | tests/ | pytest tests, cases written here (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, records, design review and design failures |

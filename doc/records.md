@@ -65,6 +65,11 @@ The sign-off run of commit 2e97688 took 7210 s, and the same run after it was en
 
 The quantizer at tt with reltol 1e-3 (scratch copy of 68f3e4f, `signoff sim signoff/dsm.toml quantizer --corner tt -j 1`) placed all fourteen transitions on the same clock and at the same y within 1 uV as the sign-off run of 2e97688 at 1e-4, so threshold_error_lsb is 0.111159 LSB in both; the p2r margins moved by 0.03 to 0.15 ns (7.63 ns least, against 7.45). At ss_hot, the corner of the largest threshold error, the same held (fourteen transitions on the same clocks, 0.151562 LSB in both, margins moved by up to 0.17 ns). The ten-step offset search runs the first ten trials of the thirteen-step one, so each result moves by at most 0.25 mV. The ten-step search was also run at reltol 1e-3 (two samples at tt, scratch copy): one sample moved from -49.47 to -52.75 mV, more than the resolution, so the offset bench keeps 1e-4.
 
+The changes of this revision, each compared against the setting it replaced:
+
+- comparator_offset caps its step at 50 ps because `.tran 0.05n 40n` has no fourth argument. A cap of 0.5 ns and then of 0.2 ns was tried on all 120 samples (`signoff sim signoff/dsm.toml comparator_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 30 -j 2`, scratch copies of commit 80146c7 with the deck edited, beside the unchanged deck). Both failed the comparison and were not kept: with 0.5 ns sample 1 at ss_cold moved from -10.20 to -2.62 mV and two samples at tt by two search steps (0.16 mV), and the sigma at ss_cold moved from 5.358 to 5.061 mV; with 0.2 ns the same sample moved to -4.96 mV, two more samples moved by two steps and the sigma at ss_cold read 5.120 mV. The other three corners' sigmas stayed within 0.03 mV. The 120 samples took 35.4 CPU minutes at 50 ps, 14.9 at 0.5 ns and 17.7 at 0.2 ns. That one sample's trip point moves by several mV with the step is not understood (comparator_offset_step_cap in signoff/pending).
+- quantizer_offset now stops each trial at 64 ns and reads q at 63.9 ns, 15.4 ns after the strobe, instead of 82 ns and 81.9 ns. The step cap is written out as 0.5 ns, which is what the former stop time gave, so the trial runs the same steps up to the new end, and a trial whose q has not reached 90 % of the supply at the read now ends the run with an error. Four samples at ss_cold and two at tt gave exactly the offsets of the former deck (-85.75 to -1.75 mV at ss_cold; scratch copies, `--samples 4 -j 2`), in 8 % less time (2.25 against 2.45 minutes for four samples on two cores). The whole 120 samples were not compared.
+
 ## Quantizer offset
 
 The quantizer's offset referred to the summer input, with the real summer and the middle comparator on (t4, t4), is 35.5 mV sigma at tt over 30 seeds (`signoff sim signoff/dsm.toml quantizer_offset --corner tt -j 1`, schematic), against the 12 mV of our own row, so the row stays open. A 5 mV step on one device of each class, at tt without mismatch, moved the offset at the summer input by these factors:
@@ -206,3 +211,39 @@ The channel runs:
 The last two rows are scratch copies of the present design files (`signoff sim signoff/records/crossings.toml modulator --corner C -j 1`, the second line of make crossings, one corner a copy, 120-minute time-out, six to seven simulations on the cores). In the same way the channel at ss_cold met dc_error with 0.1116 %FS and 278.8 uW in 4748 s.
 
 The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. Whether the present netlist runs through at ss, 1.32 V, -40 C is still not known.
+
+## Model
+
+The real-number model (model/dsm_model.sv, run in Icarus by scripts/run_model.py) takes its parameters from block runs at the corner, made by scripts/model_params.py inside the model bench on the sign-off netlist: ota1_loop and ota2_loop give each amplifier's DC gain, loop crossover in the integration phase and output common mode, ota1_noise its input noise, and bench/quantizer_thresholds.sp the summer's three gains and the seven thresholds, bisected through the summer loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode. The capacitor values are read from the netlist. The comparator offsets come from one fixed draw of the kit's mismatch sections (seed 11) in that threshold run, so each threshold carries its own offset; this was chosen over per-device sensitivities because one bisection of all seven comparators fits the time. The slew rates are estimated from each amplifier's measured current and the plan's loads, not from a step (model_slew in signoff/pending). The model then runs eight seeds of kT/C noise, ota1 noise and unit-capacitor mismatch with the DWA in the loop and prints the worst SNDR.
+
+The model bench at tt (`signoff sim signoff/dsm.toml model --corner tt -j 1`, scratch copy of this revision, extracted leaves) took 9.9 minutes on one thread, 8 of them in the threshold bisection. It read DC gains of 66.0 and 65.8 dB, loop crossovers of 37.9 and 19.1 MHz, output common modes of 0.607 and 0.610 V, 21.1 uV of ota1 noise, alpha_u = 0.1494, k1 = 1.991, k2 = 0.504, and thresholds of -0.366, -0.227, -0.128, 0.073, 0.169, 0.252 and 0.354 V against -0.343 to 0.343 V. The same run without mismatch (6 bisection runs over +-40 mV) placed them at -0.347, -0.232, -0.119, -0.006, 0.107, 0.222 and 0.338 V, so the drawn offsets of the seven comparators were -19.1, 4.7, -9.7, 79.0, 61.6, 30.3 and 15.3 mV, 40.8 mV rms against the 51.0 mV sigma of the 30-seed quantizer_offset run at tt. Seven draws place a sigma only within about 27 %, so the two agree; the other corners' comparison follows from the sign-off run.
+
+SNDR of the model with the parameters of that run, each impairment on alone and then all together, over seeds 1 to 8 (scratch runs of scripts/run_model.py on the bench's parameter file):
+
+| Impairments | Mean | Worst |
+|---|---|---|
+| none (ideal) | 75.54 dB | 75.54 dB |
+| capacitor ratios | 75.54 dB | 75.54 dB |
+| finite gain | 76.22 dB | 76.22 dB |
+| settling | 75.52 dB | 75.52 dB |
+| summer gains and the drawn thresholds | 68.89 dB | 68.89 dB |
+| unit mismatch with the DWA | 75.29 dB | 74.31 dB |
+| unit mismatch with sel tied to q | 74.18 dB | 73.22 dB |
+| kT/C noise | 73.50 dB | 72.54 dB |
+| ota1 noise | 72.86 dB | 72.12 dB |
+| all except the summer and thresholds | | 71.36 dB |
+| all, with the DWA | 67.59 dB | 66.84 dB |
+| all, with sel tied to q | 67.29 dB | 66.26 dB |
+
+The thresholds are where the row is lost: with ideal thresholds every other impairment leaves 71.4 dB at worst, and the drawn offsets alone take the ideal loop to 68.9 dB. model_sndr is therefore missed at tt (pending), and the quantizer redesign that follows attacks it.
+
+The planted fault (tests/faults/integrator2_cs2_four_times.patch, Cs2 drawn four times too large) made the same bench read cs2_f = 1.99 pF, ota2's loop crossover 7.5 MHz and a worst SNDR of 29.5 dB at tt, so model_sndr catches it.
+
+With every impairment off, the model gives 75.54 dB for a half-scale tone in bin 53 of 16384 samples (Hann window, signal bins 51 to 55, noise bins 2 to 256), against the 75.5 dB of pydsm's simulateDSM for the same NTF, levels and record, and a DC input of 0.2 V gives a mean level of exactly 0.5. A tone of -6.00 dBFS, 0.2 % above half scale, reads 74.39 dB, so the bench and the tests use half scale (-6.02 dBFS). With 0.1 % unit mismatch and no other impairment, over seeds 1 to 4, the worst SNDR was 72.85 dB with sel tied to q (2.68 dB below ideal, as the check asks) and 73.84 dB with the DWA, 1.70 dB below ideal against the 1 dB asked. One record's SNDR moves by about 0.6 dB rms from seed to seed with any small change of the trajectory (74.9 dB mean over 20 seeds with the DWA, 73.8 to 76.0), so that check stays in tests/test_model.py as an expected failure (model_dwa_within_1db in signoff/pending), and a second test judges the DWA on its own record, the delivered feedback against the codes: 0.006 dB at worst with the DWA, 1.92 dB with sel tied to q. One 16384-sample run takes 2.6 CPU seconds.
+
+## Logic
+
+rtl/dwa.sv passes its self-checking bench (bench/dwa_check.sv: 24,516 checks over every code, all 64 code pairs, 20,000 random codes, runs of one code and four resets, 12,176 wraps; `failures = 0`) and the reset test (`unknown_outputs = 0`) in Icarus, 2.5 s for both (`make dwa_sim`). With the planted pointer that wraps at 8 the bench counts 40,181 failures. Pointers moving on the rising edge (42,766 failures), no rotation (40,243) and no reset (7 unknown outputs) were also caught in scratch copies and not kept.
+
+The stock OpenROAD flow of the kit (`make dwa_flow`, scripts/dwa_flow.sh, slow and fast corners with a 5 % derate, 156.25 ns clock, q arriving 1 to 11 ns after the falling edge and 20 ns allowed from q to sel) routed 184 cells on a 112.6 um square with 0 route and antenna violations, a setup slack of 17.03 ns (the q to sel path at the slow corner), a hold slack of 0.26 ns (pointer to pointer at the fast corner) and a q-to-sel delay of 2.97 ns at the slow corner, in 100 s on two cores. At the typical corner the flow's netlist draws 24.8 uW with every q bit toggling in half the clocks, against the 30 uW of the power budget.
+
