@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, from the records that bench/switch_ron.sp and bench/modulator.sp write."""
+"""Plots of the datasheet, from the records that bench/switch_ron.sp, bench/modulator.sp and the model write."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mean_code  # noqa: E402
+import sndr  # noqa: E402
 
 SWITCHES = ["NMOS 1u/0.13u", "NMOS 2u/0.5u", "PMOS 2u/0.13u", "TG 2u+4u/0.5u", "TG 2u+4u/0.13u"]
 
@@ -53,10 +55,31 @@ def code_plot(record, output, label, clocks=96):
     figure.savefig(output, metadata=metadata(label))
 
 
+def spectrum_plot(record, output, label):
+    levels = np.array(sndr.read_record(record))
+    window = np.hanning(len(levels) + 1)[:-1]
+    power = np.abs(np.fft.rfft(levels * window)) ** 2
+    power_db = 10 * np.log10(power / power.max() + 1e-30)
+    frequency = np.arange(len(power)) * 6.4e6 / len(levels)
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    axes.semilogx(frequency[1:], power_db[1:], linewidth=0.6)
+    axes.axvline(100e3, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlim(frequency[1], 3.2e6)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dB relative to the tone")
+    axes.set_title(f"Model output spectrum, {label}")
+    axes.title.set_fontsize(9)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, metadata=metadata(label))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--switch", nargs=2, metavar=("RECORD", "LABEL"), help="ron.txt of the switch bench")
     parser.add_argument("--codes", nargs=2, metavar=("RECORD", "LABEL"), help="codes.txt of the channel bench")
+    parser.add_argument("--spectrum", nargs=2, metavar=("RECORD", "LABEL"), help="code record of the model")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -64,6 +87,8 @@ def main(argv=None):
         switch_plot(args.switch[0], Path(args.out) / "switch_ron.png", args.switch[1])
     if args.codes:
         code_plot(args.codes[0], Path(args.out) / "channel_codes.png", args.codes[1])
+    if args.spectrum:
+        spectrum_plot(args.spectrum[0], Path(args.out) / "model_spectrum.png", args.spectrum[1])
     return 0
 
 

@@ -40,6 +40,8 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | comparator | StrongARM latch with a signal pair and a threshold pair in each branch, equalized reset, NAND SR latch |
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
+| dwa | data-weighted averaging of the seven DAC units in SystemVerilog (rtl/dwa.sv), between q and sel |
+| model | real-number SystemVerilog model of the loop (model/dsm_model.sv), with its parameters from block runs at each corner |
 
 The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned. The ladder's end resistors are 15 core units instead of the 9.5 first planned. They are fitted on the slow ramp of the quantizer bench with the extracted leaves, which the quantizer_threshold_error row judges: the extracted comparator inputs and the kick that decided comparators leave on the summing node place the thresholds further apart than the summer's gain alone would. The loop's own decisions show the thresholds about 10 % closer than the ramp does, which is open (Loop coefficients and overload, below). The comparators subtract tap pairs, so a common kick of the ladder cancels.
 
@@ -67,7 +69,7 @@ The comparator, the ladder and the summer are drawn by one klayout.db script wit
 | q[6:0] | out | CMOS | comparator decisions, valid from ckq + 10 ns to the next ckq |
 | sel[6:0] | in | CMOS | DAC element selects; high connects unit k to vrefp on the p side |
 
-Until the data-weighted averaging logic is in the loop, sel[k] is tied to q[k].
+The DWA logic drives sel from q. In the channel bench it runs through ngspice's d_cosim in Icarus, and each select reaches its DAC switch through a buffer of kit transistors sized like sg13g2_buf_1.
 
 ## Timing
 
@@ -81,7 +83,26 @@ Until the data-weighted averaging logic is in the loop, sel[k] is tied to q[k].
 | ckq falls | with p2 |
 | p2r falls | with p2d |
 
-These spans come from the clock_gen bench on the schematic (`make bench BENCH=clock_gen CORNER=...` at each of the four corners), ff_hot giving the short ends and ss_cold or ss_hot the long ones. The data-weighted averaging pointer, once built, must advance on the falling clock edge, which ends phase 1, so that sel changes once a period and holds from its settling until p2d falls.
+These spans come from the clock_gen bench on the schematic (`make bench BENCH=clock_gen CORNER=...` at each of the four corners), ff_hot giving the short ends and ss_cold or ss_hot the long ones.
+
+The DWA pointer advances on the falling clock edge, which ends phase 1, while q still holds the last decision. sel then moves at that edge and again when the new decision settles, and holds from there until the next falling edge, after p2d has fallen. The stock flow times the q-to-sel path at 2.97 ns at the slow corner against 20 ns allowed, and the channel bench counts every select that moves between ckq + 20 ns and the fall of p2d (sel_late_moves, our own row, at most 0 at every corner).
+
+## Data-weighted averaging
+
+| Port | Dir | Notes |
+|---|---|---|
+| clk | in | the channel clock, high in phase 1 |
+| rst | in | active high, asynchronous, clears the pointer |
+| q[6:0] | in | comparator decisions |
+| sel[6:0] | out | DAC unit selects |
+
+Unit k is selected when it lies fewer than c places after the pointer, counted modulo 7, where c is the number of ones in q. The pointer then moves on by c. A bubble in q still counts as its number of ones. The flow (`make dwa_flow`) routes 184 cells of sg13g2_stdcell on a 112.6 um square with no violation.
+
+## Real-number model
+
+model/dsm_model.sv is the loop of the Loop section with the impairments that the transistor runs show. Each integrator leaks through its amplifier's finite gain and settles in the time its phase allows, from its loop crossover and its slew rate. The quantizer compares u + k1 x1 + k2 x2 against seven thresholds. The DAC units carry their capacitor errors and are chosen by the DWA RTL itself, or by q when sel is tied to it. kT/C noise at the corner's temperature and ota1's noise are seeded sequences, because the transistor runs are noiseless.
+
+The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. That run draws the kit's mismatch once, with a fixed seed, so each threshold carries its comparator's offset. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds of noise and unit mismatch and reports the worst SNDR. The channel bench runs the same block runs without the mismatch draw, and the model on the channel's DC input, to report model_gap_pct.
 
 ## Results
 
@@ -145,12 +166,16 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 | sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
 | ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
 | ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
-| total | | 2.95e-9 | 54.3 |
+| DAC unit mismatch, with the DWA | model, 0.073 % units alone, mean of eight seeds at tt: 75.29 dB against 75.54 dB ideal | 3.3e-11 | 5.7 |
+| total, with the DWA | | 2.98e-9 | 54.6 |
+| DAC unit mismatch, sel tied to q (not used) | the same, 74.18 dB | 2.1e-10 | 14.3 |
 
 That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt, 45.2 mV at ss_cold and 55.0 mV at ff_hot. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
-Power at 1.2 V, typical, 27 C is in the results above.
+With the DWA the unit mismatch costs 0.04 dB of the prediction, and with sel tied to q it would cost 0.3 dB. The real-number model gives the same picture at tt with the parameters of its bench run (Records, section Model): each impairment on alone, the worst of eight seeds reads 76.2 dB for finite gain, 75.5 dB for settling, 74.3 dB for unit mismatch with the DWA (73.2 dB with sel tied to q), 72.5 dB for kT/C noise, 72.1 dB for ota1 noise and 68.9 dB for the drawn thresholds, and all together 66.8 dB. With ideal thresholds the rest leaves 71.4 dB, so the quantizer's offset is where model_sndr is lost.
+
+Power at 1.2 V, typical, 27 C is in the results above. It counts every bench source that feeds the core except the signal input, and not the DWA logic, whose output buffers run from their own supply in the channel bench. The flow's netlist of the DWA draws 24.8 uW at the typical corner with every q bit toggling in half the clocks (`make dwa_flow`), which the specification's power row does not include; with it the channel stays below 700 uW.
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs and the extracted quantizer leaves. On the schematic it took about half an hour on one thread at each corner, twice the 15 minutes planned, because its step is capped at 1 ns and its gear integration runs at reltol 1e-3. With the extracted quantizer leaves it takes 75 to 95 CPU minutes when the cores are shared (Records, section Run time), and the sign-off time-out of the channel is 120 minutes. The Records note gives the single-thread time of each long bench before and after this revision, and the wall time of the whole sign-off run.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3, and took 51 CPU minutes at tt with the DWA on a shared machine (Records, section Channel with the DWA). The channel bench also runs the model's block runs, about 7 minutes, on a second process beside it. The model bench takes about 10 minutes a corner, 8 of them in the threshold bisection. The Records note gives the time of each long bench and the wall time of the whole sign-off run.

@@ -72,3 +72,8 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 - **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
 - **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 15 units.
 - **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.
+
+## Model
+
+- **Model SNDR below the row at tt.** The model with its parameters from the block runs at tt reads 66.8 dB for the worst of eight seeds, against 68 dB (model bench, extracted leaves, scratch run). Cause: the seven thresholds, bisected with one mismatch draw of the kit, carry offsets of -19 to +79 mV at the input, and those alone take the ideal loop to 68.9 dB; every other impairment together leaves 71.4 dB. Fix: none in this revision. The quantizer's offset (quantizer_input_offset, 45 to 64 mV sigma against our own 12 mV) is the subject of the quantizer redesign, and model_sndr is listed in signoff/pending until then.
+- **A tone of exactly -6 dBFS missed the toolbox figure.** The ideal model read 74.39 dB for a tone of -6.00 dBFS against the 75.5 dB of pydsm's simulateDSM for a half-scale tone. The only difference is the amplitude, 0.2 % above half scale; why so small a step costs 1.1 dB was not traced. Fix: the model bench and the tests drive half scale (-6.02 dBFS), the record on which the toolbox figure was given.

@@ -212,6 +212,24 @@ The last two rows are scratch copies of the present design files (`signoff sim s
 
 The earlier stop at ss, 1.32 V, -40 C came back at the same time point with itl4 = 100, passed 5 us with the step capped at 0.25 ns instead of 1 ns (at about twice the run time), and did not occur when the run was ended at 3.9961 us instead of 5 us, which changes the step sequence. The stop therefore depends on the exact step sequence, and the 1 ns cap does not rule it out. The channel deck takes the cap as a parameter (tmax), so a record run can lower it without touching the sign-off corners; that was not run. Whether the present netlist runs through at ss, 1.32 V, -40 C is still not known.
 
+## Channel with the DWA
+
+The channel deck runs rtl/dwa.sv between q and sel through ngspice's d_cosim (Icarus): an adc_bridge reads rst, clk and q, the wrapper rtl/dwa_cosim.sv takes them as one vector and gives sel as another, and a dac_bridge drives each select through a buffer of kit transistors with the devices of sg13g2_buf_1, from a supply of its own so that the logic's current stays out of the power row. The bridges and the wrapper are given 50 ps, 0.5 ns and 100 ps, near the kit's typical cells, because with XSPICE's 1 ns defaults sel moved 2.7 ns after the clock edge, after p2d had fallen, which would hide a pointer on the wrong edge. XSPICE also lowers trtol from 7 to 1 when a deck holds any XSPICE device, which took 84 % more time points and 1.9 times the CPU time on the cut run below; the deck sets xtrtol = 7, the default that the channel was tuned with.
+
+The channel cut to 36 clocks at tt (the release plus 24 clocks, `signoff sim signoff/dsm.toml modulator --corner tt -j 1` in scratch copies with the .tran stop lowered, on a shared machine):
+
+| Run | CPU | Time points |
+|---|---|---|
+| sel tied to q, two runs | 354 and 376 s | 12330 |
+| DWA through d_cosim, XSPICE defaults (trtol 1, 1 ns delays) | 703 s | 22690 |
+| DWA through d_cosim, the present deck, two runs | 319 and 370 s | 12681 |
+
+The co-simulation costs 2.8 % more time points. Of the 23 decisions after reset, clocks 0 and 3 agree, clocks 1, 2, 4 and 5 differ (5 5 6 5 with sel tied to q, 6 4 5 6 with the DWA, as the units in use differ) and clocks 6 to 22 agree again, with the same mean level of 0.4907 over the cut and no bubbles. Two runs of each deck gave identical codes. The same cut with the pointer moved to the rising edge (a scratch copy of rtl/dwa.sv) counted 82 late select moves, 0.48 to 0.52 ns before p2d fell; with the falling-edge pointer sel moves 0.68 ns after the clock falls and 2.0 to 2.6 ns after ckq, and the count is 0.
+
+The whole channel at tt with the DWA (the deck of this revision before its d_cosim model line moved from the include into the deck, which changes nothing that runs; `signoff sim signoff/dsm.toml modulator --corner tt -j 1`, scratch copy, extracted leaves) took 3032 CPU seconds on a shared machine and read dc_error 0.1116 %FS (mean level 0.50112, no bubbles), 349.47 uW and sel_late_moves 0. With sel tied to q the same corner had read 0.00 %FS; one step of the mean over 256 clocks is 0.1116 %FS.
+
+The q nodes now drive only the adc_bridge, which draws no current, where they used to drive the 14 select gates of the DAC; the input load of the DWA's cells is not yet modelled (q_load in signoff/pending).
+
 ## Model
 
 The real-number model (model/dsm_model.sv, run in Icarus by scripts/run_model.py) takes its parameters from block runs at the corner, made by scripts/model_params.py inside the model bench on the sign-off netlist: ota1_loop and ota2_loop give each amplifier's DC gain, loop crossover in the integration phase and output common mode, ota1_noise its input noise, and bench/quantizer_thresholds.sp the summer's three gains and the seven thresholds, bisected through the summer loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode. The capacitor values are read from the netlist. The comparator offsets come from one fixed draw of the kit's mismatch sections (seed 11) in that threshold run, so each threshold carries its own offset; this was chosen over per-device sensitivities because one bisection of all seven comparators fits the time. The slew rates are estimated from each amplifier's measured current and the plan's loads, not from a step (model_slew in signoff/pending). The model then runs eight seeds of kT/C noise, ota1 noise and unit-capacitor mismatch with the DWA in the loop and prints the worst SNDR.
