@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: modulator
 
 # Main job: the channel at one corner with the DWA in the loop and the model beside it, printing
-# mean code error, power and the model's gap (about 70 minutes on one thread with the drawn leaves)
+# mean code error, power and the model's gap (about 50 minutes at tt and 70 at ss_cold on one thread)
 modulator: layout rtl
 	$(SIGNOFF) sim signoff/dsm.toml modulator --corner $(CORNER) -j 1
 

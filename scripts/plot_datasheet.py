@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, from the records that bench/switch_ron.sp, bench/modulator.sp and the model write."""
+"""Plots of the datasheet, from the records that bench/switch_ron.sp, bench/modulator.sp, bench/quantizer_offset.sp and the model write."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -75,11 +76,45 @@ def spectrum_plot(record, output, label):
     figure.savefig(output, metadata=metadata(label))
 
 
+def read_offsets(folder):
+    offsets = {}
+    for log in sorted(Path(folder).glob("*_sample_*/run.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        found = re.findall(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise SystemExit(f"{log}: no single offset_mv line")
+        offsets.setdefault(corner, []).append(float(found[0]))
+    if not offsets:
+        raise SystemExit(f"{folder}: no sample logs")
+    return offsets
+
+
+def offset_plot(folder, output, label):
+    offsets = read_offsets(folder)
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    bins = np.arange(-200, 201, 20)
+    for corner, values in offsets.items():
+        sigma = np.std(values, ddof=1)
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.2,
+                  label=f"{corner}, {len(values)} seeds, sigma {sigma:.1f} mV")
+    axes.axvspan(-12, 12, color="gray", alpha=0.2, linewidth=0)
+    axes.set_xlabel("offset at the summer input (mV)")
+    axes.set_ylabel("seeds")
+    axes.set_title(f"Quantizer offset, middle comparator, {label}")
+    axes.title.set_fontsize(9)
+    axes.legend(fontsize=7)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, metadata=metadata(label))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--switch", nargs=2, metavar=("RECORD", "LABEL"), help="ron.txt of the switch bench")
     parser.add_argument("--codes", nargs=2, metavar=("RECORD", "LABEL"), help="codes.txt of the channel bench")
     parser.add_argument("--spectrum", nargs=2, metavar=("RECORD", "LABEL"), help="code record of the model")
+    parser.add_argument("--offsets", nargs=2, metavar=("FOLDER", "LABEL"),
+                        help="folder of the quantizer_offset sample runs, one run.log a sample")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -89,6 +124,8 @@ def main(argv=None):
         code_plot(args.codes[0], Path(args.out) / "channel_codes.png", args.codes[1])
     if args.spectrum:
         spectrum_plot(args.spectrum[0], Path(args.out) / "model_spectrum.png", args.spectrum[1])
+    if args.offsets:
+        offset_plot(args.offsets[0], Path(args.out) / "quantizer_offset.png", args.offsets[1])
     return 0
 
 

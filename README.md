@@ -18,7 +18,7 @@ The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the 
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 01a26fb, whose design files and drawn leaves are those of this revision; the commit after it changed documents only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
@@ -33,19 +33,27 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | ota2_hold_phase_margin | >= 45 deg | 62.5 deg | ff_hot | schematic |
 | ota2_cm_phase_margin | >= 45 deg | 77.9 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted |
-| dc_error | <= 0.5 %FS | 0.11 %FS (0.00 at tt, ss_hot and ff_hot) | ss_cold | extracted |
-| power | <= 700 uW | 349.4 uW | tt | extracted |
+| dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
+| power | <= 700 uW | 349.5 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 64.40 dB (66.84 at tt, 66.53 at ss_cold, 66.76 at ff_hot), worst of eight seeds, missed (open) | ss_hot | model |
+| model_sndr_stretch | >= 72 dB | 64.40 dB, printed as a stretch row | ss_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
+| dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
+| dwa_reset | 0 unknown outputs | 0 | tt | logic |
+| dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
+| dwa_hold_slack | >= 0 ns | 0.26 ns | fast corner of the flow | logic, routed |
+| dwa_route_violations | 0 | 0 | | logic, routed |
+| dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
+| dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
 | quantizer_threshold_error (own) | <= 0.25 LSB | 0.152 LSB | ss_hot | extracted |
 | quantizer_reset_margin (own) | >= 1 ns | 6.06 ns | ff_hot | extracted |
 | quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 45.2 mV least, at ss_cold), missed (open) | ss_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0006 % | ss_hot | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 (0.1778 at ss_cold) | ff_hot | extracted summer alone |
-| model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
-| dwa_* rows | as locked | not built (open) |  | logic |
+| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 | ff_hot | extracted summer alone |
 
-DRC and LVS of the three leaves passed in the same run, and the planted ladder fault was caught. The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run. The planted ladder, amplifier and DWA faults were caught. The planted Cs2 fault took the model to 28.3 to 31.4 dB at the four corners, but signoff counts it as caught only once model_sndr is met without it, so it is listed as open. The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Use
 
@@ -53,7 +61,7 @@ On a fresh machine with the kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOM
 
 | Command | What it does |
 |---|---|
-| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 70 minutes on one thread (CORNER=ss_cold for another corner) |
+| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 50 minutes at tt and 70 at ss_cold on one thread, with the block runs for the model on a second process beside it for their first 10 minutes (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
 `make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 10 minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:

@@ -106,7 +106,7 @@ The model bench (`make bench BENCH=model`) finds the parameters at its corner fr
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 01a26fb, whose design files and drawn leaves are those of this revision; the commit after it changed documents only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending only. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
@@ -121,19 +121,27 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | ota2_hold_phase_margin | >= 45 deg | 62.5 deg | ff_hot | schematic |
 | ota2_cm_phase_margin | >= 45 deg | 77.9 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted |
-| dc_error | <= 0.5 %FS | 0.11 %FS (0.00 at tt, ss_hot and ff_hot) | ss_cold | extracted |
-| power | <= 700 uW | 349.4 uW | tt | extracted |
+| dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
+| power | <= 700 uW | 349.5 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 64.40 dB (66.84 at tt, 66.53 at ss_cold, 66.76 at ff_hot), worst of eight seeds, missed (open) | ss_hot | model |
+| model_sndr_stretch | >= 72 dB | 64.40 dB, printed as a stretch row | ss_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
+| dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
+| dwa_reset | 0 unknown outputs | 0 | tt | logic |
+| dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
+| dwa_hold_slack | >= 0 ns | 0.26 ns | fast corner of the flow | logic, routed |
+| dwa_route_violations | 0 | 0 | | logic, routed |
+| dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
+| dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
 | quantizer_threshold_error (own) | <= 0.25 LSB | 0.152 LSB | ss_hot | extracted |
 | quantizer_reset_margin (own) | >= 1 ns | 6.06 ns | ff_hot | extracted |
 | quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 45.2 mV least, at ss_cold), missed (open) | ss_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0006 % | ss_hot | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 (0.1778 at ss_cold) | ff_hot | extracted summer alone |
-| model_sndr, model_sndr_stretch, model_agreement | >= 68 dB, >= 72 dB, <= 0.3 %FS | not built (open) |  | model |
-| dwa_* rows | as locked | not built (open) |  | logic |
+| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 | ff_hot | extracted summer alone |
 
-DRC and LVS of the three leaves passed in the same run, and the planted ladder fault was caught. The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run. The planted ladder, amplifier and DWA faults were caught. The planted Cs2 fault took the model to 28.3 to 31.4 dB at the four corners, but signoff counts it as caught only once model_sndr is met without it, so it is listed as open. The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Loop coefficients and overload
 
@@ -143,7 +151,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of two runs of the previous revision, on the schematic: the switch bench at ss_cold (`make bench BENCH=switch_ron CORNER=ss_cold`) and the channel at tt in that revision's sign-off run. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
+The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
@@ -151,9 +159,19 @@ The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and
 
 ![Channel output levels at tt](img/channel_codes.png)
 
+The channel at tt with the DWA in the loop, for a DC input at half of full scale. Clock 32 is where the mean starts to be counted.
+
+![Model output spectrum at ss_hot](img/model_spectrum.png)
+
+The model's output for the half-scale tone at ss_hot, the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB). At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
+
+![Quantizer offset distribution](img/quantizer_offset.png)
+
+The offset of the middle comparator referred to the summer input, 30 seeds at each corner, against the +-12 mV of our own row (grey band).
+
 ## Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). With the present design files the channel met dc_error at ff, 1.08 V, 85 C (0.00 %FS, 329.5 uW) and at ss, 1.32 V, -40 C (0.00 %FS, 359.0 uW) (Records, section Corner crossings).
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). With the present design files and sel tied to q, before the DWA was in the loop, the channel met dc_error at ff, 1.08 V, 85 C (0.00 %FS, 329.5 uW) and at ss, 1.32 V, -40 C (0.00 %FS, 359.0 uW) (Records, section Corner crossings).
 
 ## Noise and power budgets
 
@@ -178,4 +196,4 @@ Power at 1.2 V, typical, 27 C is in the results above. It counts every bench sou
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3, and took 51 CPU minutes at tt with the DWA on a shared machine (Records, section Channel with the DWA). The channel bench also runs the model's block runs, about 7 minutes, on a second process beside it. The model bench takes about 10 minutes a corner, 8 of them in the threshold bisection. The Records note gives the time of each long bench and the wall time of the whole sign-off run.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 10.4 CPU minutes a corner, 7.3 to 8.0 of them in the threshold bisection. The whole sign-off run took 95.3 minutes of wall time on the eight cores. The Records note gives the time of each bench before and after this revision.

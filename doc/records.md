@@ -68,7 +68,25 @@ The quantizer at tt with reltol 1e-3 (scratch copy of 68f3e4f, `signoff sim sign
 The changes of this revision, each compared against the setting it replaced:
 
 - comparator_offset caps its step at 50 ps because `.tran 0.05n 40n` has no fourth argument. A cap of 0.5 ns and then of 0.2 ns was tried on all 120 samples (`signoff sim signoff/dsm.toml comparator_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 30 -j 2`, scratch copies of commit 80146c7 with the deck edited, beside the unchanged deck). Both failed the comparison and were not kept: with 0.5 ns sample 1 at ss_cold moved from -10.20 to -2.62 mV and two samples at tt by two search steps (0.16 mV), and the sigma at ss_cold moved from 5.358 to 5.061 mV; with 0.2 ns the same sample moved to -4.96 mV, two more samples moved by two steps and the sigma at ss_cold read 5.120 mV. The other three corners' sigmas stayed within 0.03 mV. The 120 samples took 35.4 CPU minutes at 50 ps, 14.9 at 0.5 ns and 17.7 at 0.2 ns. That one sample's trip point moves by several mV with the step is not understood (comparator_offset_step_cap in signoff/pending).
-- quantizer_offset now stops each trial at 64 ns and reads q at 63.9 ns, 15.4 ns after the strobe, instead of 82 ns and 81.9 ns. The step cap is written out as 0.5 ns, which is what the former stop time gave, so the trial runs the same steps up to the new end, and a trial whose q has not reached 90 % of the supply at the read now ends the run with an error. Four samples at ss_cold and two at tt gave exactly the offsets of the former deck (-85.75 to -1.75 mV at ss_cold; scratch copies, `--samples 4 -j 2`), in 8 % less time (2.25 against 2.45 minutes for four samples on two cores). The whole 120 samples were not compared.
+- quantizer_offset now stops each trial at 64 ns and reads q at 63.9 ns, 15.4 ns after the strobe, instead of 82 ns and 81.9 ns. The step cap is written out as 0.5 ns, which is what the former stop time gave, so the trial runs the same steps up to the new end, and a trial whose q has not reached 90 % of the supply at the read now ends the run with an error. Four samples at ss_cold and two at tt gave exactly the offsets of the former deck (-85.75 to -1.75 mV at ss_cold; scratch copies, `--samples 4 -j 2`), in 8 % less time (2.25 against 2.45 minutes for four samples on two cores). All 120 samples were then compared: the former deck in a scratch clone of 3bb1959 with bench/quantizer_offset.sp taken from commit 80146c7 and the present deck in this checkout (`signoff sim signoff/dsm.toml quantizer_offset --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/qoff_old` and `qoff_new`, run side by side, 27 and 26 minutes of wall time). Every one of the 120 offsets is the same in both, to the printed 0.01 mV, so each corner's sigma is too: 51.019 mV at tt, 45.243 at ss_cold, 63.878 at ss_hot and 54.935 at ff_hot, the figures of the sign-off run of 3bb1959.
+
+The whole run, before and after this revision. Before is the clean-clone run of commit 80146c7 (`bash .ci/run`, empty HOME, CI=true, nothing else on the machine): 88 minutes of wall time and 658 CPU minutes, the shares read from signoff's logs. After is the clean-clone run of commit 3bb1959 under the same conditions, with the DWA in the channel, the model bench, the channel's block runs and model, the logic benches and two more planted faults added. Its CPU times were read from /proc every 5 s by a scratch sampler (not committed) that started 6.6 minutes in, so the processes that had ended by then (pytest, the layouts, the first comparator_offset samples and the dsm comparator_delay runs) are missing from it.
+
+| Bench | Before, CPU minutes | After, CPU minutes | After, wall span in the run |
+|---|---|---|---|
+| modulator, four corners | about 290 (four channels of 69 to 75 minutes) | 242.2: channels 49.9 (tt), 69.1 (ss_cold), 45.5 (ss_hot) and 49.7 (ff_hot), block runs 7.0 to 7.1 a corner | minute 0.6 to 75.4 |
+| model, four corners | new | 40.8 (about 10.2 a corner, 7.3 to 8.0 of it in the threshold bisection) | 18.1 to 29.0 |
+| quantizer, four corners | about 79 (19 to 21 a corner) | 42.1 (10.2 to 10.7 a corner) | 28.9 to 40.6 |
+| quantizer_offset, 120 samples | 208 | 110.3 | 40.6 to 63.8 |
+| comparator_offset, 120 samples | 49 | 21.9 after minute 6.6 (35.4 for the whole 120 at tt in the scratch runs above) | 0.6 to 15.8 |
+| ota1_loop, ota2_loop, ota1_noise, clock_gen, four corners each | not read | 3.4, 1.2, 4.1 and 2.9 | 15.6 to 41.2 |
+| dwa_sim, dwa_flow | new | under 0.1, and the flow's 100 s on two cores (its OpenROAD processes run outside the sampled folders) | 28.7 to 30.2 |
+| faults: integrator2_cs2_four_times, ota1_miller_wrong_node, dwa_wrap_at_8 | one fault, not read | 38.1, 3.5 and under 0.1 | 75.5 to 95.2 |
+| whole run | 658 CPU minutes, 88 minutes of wall time | 513 CPU minutes sampled, 95.3 minutes of wall time (5716 s) | |
+
+signoff's own stage times in the run of 3bb1959 were 4494 s for the spec stage and 1188 s for the faults, and the three leaf configurations, run in parallel with dsm at low priority, took 925 s (comparator), 95 s (ladder) and 135 s (summer) of simulation plus 139 to 166 s of DRC each. The channel at ss_cold is the longest path, and the faults stage starts only after it. The Cs2 fault reruns the model bench at the four corners two at a time, which takes 20 minutes of the 95. CPU minutes depend on how many simulations share the cores, so the two columns are not from like conditions: quantizer_offset runs the same trials in both, less 8 % of the time points, and took half the CPU time with fewer simulations beside it.
+
+Against the run before, the channel's mean level moved by one step over the 256 counted clocks (0.1116 %FS) at tt and ff_hot (0.500000 to 0.501116) and stayed at ss_cold (0.501116) and ss_hot (0.500000). No accuracy setting of the channel changed (xtrtol = 7 keeps the trtol it was tuned with, section Channel with the DWA), so the step comes from the DWA choosing other units; the 36-clock comparison of the decisions is in that section.
 
 ## Quantizer offset
 
@@ -100,6 +118,8 @@ A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS
 A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sample run did not confirm. With no hold unit, the slow ramp of the quantizer bench at tt placed the thresholds 1.58 times their ideal spacing (1.15 LSB of error with the 11-unit ladder ends): every comparator that has decided kicks the summing node against its decision, and with less capacitance on the node more of that kick stays there while the comparator at its threshold decides. A latch of 4u/0.5u (drawn and extracted) on the summer with no hold unit gave 28.4 mV against 26.6 mV on the same 10-sample run, so the latch is not where the offset lies. Without the extracted comparator wiring, the schematic comparator on a summer with no hold unit read 82.5 mV over 20 samples, and 64.5 mV with threshold-pair devices of 4u/0.5u, so the hold capacitance also guards the node against the kick of the comparators' own mismatch. None of these gains a factor of three, and the four hold units stay. After three attempts the row is printed as unmet with the figure of the sign-off run.
 
 ## Sign-off run
+
+The clean-clone run of commit 3bb1959 (`bash .ci/run`, empty HOME, CI=true, with one record run of our own at the lowest priority (nice 19, the ss_cold loop reference of section Model) from minute 16 on, and the offset comparison of section Run time on the idle cores of its last 10 minutes) took 5716 s of wall time and ended SIGNOFF FAIL on dsm, exit 1: pytest 93 passed and 1 expected failure, the lock passed, the spec stage was open only on the pending rows model_sndr and quantizer_input_offset, and of the three faults the amplifier and DWA faults were caught, while the Cs2 fault failed because model_sndr fails without it too. That fault is now listed in signoff/pending, with nothing else changed. The comparator, ladder and summer configurations passed. The README and datasheet results come from this run.
 
 The clean-clone run of commit 7a7674c (`bash .ci/run`, empty HOME, CI=true) took 60 minutes of wall time and about 460 CPU minutes on the 8 cores, with nothing else running.
 
@@ -258,6 +278,19 @@ The thresholds are where the row is lost: with ideal thresholds every other impa
 The planted fault (tests/faults/integrator2_cs2_four_times.patch, Cs2 drawn four times too large) made the same bench read cs2_f = 1.99 pF, ota2's loop crossover 7.5 MHz and a worst SNDR of 29.5 dB at tt, so model_sndr catches it.
 
 With every impairment off, the model gives 75.54 dB for a half-scale tone in bin 53 of 16384 samples (Hann window, signal bins 51 to 55, noise bins 2 to 256), against the 75.5 dB of pydsm's simulateDSM for the same NTF, levels and record, and a DC input of 0.2 V gives a mean level of exactly 0.5. A tone of -6.00 dBFS, 0.2 % above half scale, reads 74.39 dB, so the bench and the tests use half scale (-6.02 dBFS). With 0.1 % unit mismatch and no other impairment, over seeds 1 to 4, the worst SNDR was 72.85 dB with sel tied to q (2.68 dB below ideal, as the check asks) and 73.84 dB with the DWA, 1.70 dB below ideal against the 1 dB asked. One record's SNDR moves by about 0.6 dB rms from seed to seed with any small change of the trajectory (74.9 dB mean over 20 seeds with the DWA, 73.8 to 76.0), so that check stays in tests/test_model.py as an expected failure (model_dwa_within_1db in signoff/pending), and a second test judges the DWA on its own record, the delivered feedback against the codes: 0.006 dB at worst with the DWA, 1.92 dB with sel tied to q. One 16384-sample run takes 2.6 CPU seconds.
+
+The clean-clone sign-off run of commit 3bb1959 ran the model bench at the four corners on the extracted leaves:
+
+| Corner | Worst SNDR of eight seeds | Drawn offsets of the seven comparators, rms | quantizer_input_offset, sigma of 30 seeds, same run | Quantizer gain from the nominal thresholds |
+|---|---|---|---|---|
+| tt | 66.84 dB | 42.2 mV | 51.0 mV | 1.018 |
+| ss_cold | 66.53 dB | 42.1 mV | 45.2 mV | 0.992 |
+| ss_hot | 64.40 dB | 53.5 mV | 63.9 mV | 0.969 |
+| ff_hot | 66.76 dB | 42.6 mV | 54.9 mV | 1.033 |
+
+The drawn offsets are the model bench's thresholds (one mismatch draw, seed 11) less the nominal thresholds that the channel bench's block runs bisected at the same corner in the same run. Their rms is 0.78 to 0.93 of the 30-seed sigma of quantizer_offset. Seven draws place a sigma only within about 27 %, and the seed is the same at every corner, so the four rows are one draw seen four times and not four checks. The model's offsets are therefore about 15 % milder than the 30-seed figure on average, and model_sndr, already missed, would read lower with the full sigma. The quantizer gain is the ideal threshold spacing over the least-squares spacing of the seven nominal thresholds. The loop fit of `make overload_reference` gave 1.0445 at tt (five comparators, run of the netlist with the replica CMFB reference, section Loop coefficients and overload) and 1.0103 at ss_cold (four comparators, scratch clone of 3bb1959, `make overload_reference CORNER=ss_cold`), so the model's quantizer is 2.6 % and 1.8 % less compressed than the loop's. That run also fitted a1 = 0.9988, a2 = 1.9939, alpha = 0.1510, k1 = 2.0133 and k2 = 0.5060, with x1 and x2 peaking at 115.3 and 121.4 mV. Its a2 fit with the default 16 clocks left out read 1.9827 with an 11.6 mV residual, because at ss_cold x2 still steps by up to 185 mV in the first eight fitted clocks after reset; with 24 or 32 clocks left out a2 is 1.9939 and the quantizer gain 1.0104 and 1.0105. The overload bench ties sel to q, which does not move the quantizer gain.
+
+With Cs2 four times too large (the planted fault, same run) the model read 29.46, 31.36, 30.24 and 28.27 dB at tt, ss_cold, ss_hot and ff_hot. signoff counts a fault as caught only where its row passes without it, so the fault stays open in signoff/pending until model_sndr is met.
 
 ## Logic
 
