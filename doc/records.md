@@ -82,9 +82,11 @@ The whole run, before and after this revision. Before is the clean-clone run of 
 | ota1_loop, ota2_loop, ota1_noise, clock_gen, four corners each | not read | 3.4, 1.2, 4.1 and 2.9 | 15.6 to 41.2 |
 | dwa_sim, dwa_flow | new | under 0.1, and the flow's 100 s on two cores (its OpenROAD processes run outside the sampled folders) | 28.7 to 30.2 |
 | faults: integrator2_cs2_four_times, ota1_miller_wrong_node, dwa_wrap_at_8 | one fault, not read | 38.1, 3.5 and under 0.1 | 75.5 to 95.2 |
-| whole run | 658 CPU minutes, 88 minutes of wall time | 513 CPU minutes sampled, 95.3 minutes of wall time (5716 s) | |
+| whole run | 658 CPU minutes, 88 minutes of wall time | 513 CPU minutes sampled, 95.3 minutes of wall time (5716 s) with a record run beside it; 78.3 minutes (4699 s) in the quiet run of 74115cf, CPU time not sampled | |
 
 signoff's own stage times in the run of 3bb1959 were 4494 s for the spec stage and 1188 s for the faults, and the three leaf configurations, run in parallel with dsm at low priority, took 925 s (comparator), 95 s (ladder) and 135 s (summer) of simulation plus 139 to 166 s of DRC each. The channel at ss_cold is the longest path, and the faults stage starts only after it. The Cs2 fault reruns the model bench at the four corners two at a time, which takes 20 minutes of the 95. CPU minutes depend on how many simulations share the cores, so the two columns are not from like conditions: quantizer_offset runs the same trials in both, less 8 % of the time points, and took half the CPU time with fewer simulations beside it.
+
+The clean-clone run of commit 74115cf, whose design files, benches, logic and model are those of 3bb1959, ran with nothing else on the machine and took 4699 s (78.3 minutes) of wall time: 3776 s for the spec stage and 898 s for the faults, with the leaf configurations' simulations taking 716 s (comparator), 103 s (ladder) and 121 s (summer) and their DRC 168 to 180 s each. Every figure that its report prints is the one of the run of 3bb1959 to the printed digit, and so are the Cs2 fault's seven-seed figures that were read. The run of 3bb1959 shared its cores with a record run of our own and, in its last 10 minutes, with the offset comparison, the likely cause of its 17 minutes more; that was not measured further.
 
 Against the run before, the channel's mean level moved by one step over the 256 counted clocks (0.1116 %FS) at tt and ff_hot (0.500000 to 0.501116) and stayed at ss_cold (0.501116) and ss_hot (0.500000). No accuracy setting of the channel changed (xtrtol = 7 keeps the trtol it was tuned with, section Channel with the DWA), so the step comes from the DWA choosing other units; the 36-clock comparison of the decisions is in that section.
 
@@ -118,6 +120,8 @@ A simple model fitted to these runs puts the floor near 16 to 22 mV for any NMOS
 A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sample run did not confirm. With no hold unit, the slow ramp of the quantizer bench at tt placed the thresholds 1.58 times their ideal spacing (1.15 LSB of error with the 11-unit ladder ends): every comparator that has decided kicks the summing node against its decision, and with less capacitance on the node more of that kick stays there while the comparator at its threshold decides. A latch of 4u/0.5u (drawn and extracted) on the summer with no hold unit gave 28.4 mV against 26.6 mV on the same 10-sample run, so the latch is not where the offset lies. Without the extracted comparator wiring, the schematic comparator on a summer with no hold unit read 82.5 mV over 20 samples, and 64.5 mV with threshold-pair devices of 4u/0.5u, so the hold capacitance also guards the node against the kick of the comparators' own mismatch. None of these gains a factor of three, and the four hold units stay. After three attempts the row is printed as unmet with the figure of the sign-off run.
 
 ## Sign-off run
+
+The clean-clone run of commit 74115cf (`bash .ci/run`, empty HOME, CI=true, nothing else on the machine) took 4699 s of wall time and ended SIGNOFF OPEN on dsm, exit 0: pytest 93 passed and 1 expected failure, the lock passed, the spec stage was open only on model_sndr and quantizer_input_offset and the faults stage only on the Cs2 fault, all three listed in signoff/pending, and the amplifier and DWA faults were caught. The comparator, ladder and summer configurations passed. Its figures are those of the run of 3bb1959 below.
 
 The clean-clone run of commit 3bb1959 (`bash .ci/run`, empty HOME, CI=true, with one record run of our own at the lowest priority (nice 19, the ss_cold loop reference of section Model) from minute 16 on, and the offset comparison of section Run time on the idle cores of its last 10 minutes) took 5716 s of wall time and ended SIGNOFF FAIL on dsm, exit 1: pytest 93 passed and 1 expected failure, the lock passed, the spec stage was open only on the pending rows model_sndr and quantizer_input_offset, and of the three faults the amplifier and DWA faults were caught, while the Cs2 fault failed because model_sndr fails without it too. That fault is now listed in signoff/pending, with nothing else changed. The comparator, ladder and summer configurations passed. The README and datasheet results come from this run.
 
