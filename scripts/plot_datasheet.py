@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mean_code  # noqa: E402
 import sndr  # noqa: E402
 
+CLOCK_HZ = 6.4e6
 SWITCHES = ["NMOS 1u/0.13u", "NMOS 2u/0.5u", "PMOS 2u/0.13u", "TG 2u+4u/0.5u", "TG 2u+4u/0.13u"]
 
 
@@ -57,15 +58,14 @@ def code_plot(record, output, label, clocks=96):
 
 
 def spectrum_plot(record, output, label):
-    levels = np.array(sndr.read_record(record))
-    window = np.hanning(len(levels) + 1)[:-1]
-    power = np.abs(np.fft.rfft(levels * window)) ** 2
+    levels = sndr.read_record(record)
+    power = np.abs(np.fft.rfft(levels * sndr.hann(len(levels)))) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-30)
-    frequency = np.arange(len(power)) * 6.4e6 / len(levels)
+    frequency = np.arange(len(power)) * CLOCK_HZ / len(levels)
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     axes.semilogx(frequency[1:], power_db[1:], linewidth=0.6)
     axes.axvline(100e3, color="gray", linestyle="--", linewidth=0.8)
-    axes.set_xlim(frequency[1], 3.2e6)
+    axes.set_xlim(frequency[1], CLOCK_HZ / 2)
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dB relative to the tone")
