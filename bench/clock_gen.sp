@@ -29,7 +29,7 @@ xl12 rstd 0 cap_cmim w=5.7u l=5.7u
 xl13 rstdb 0 cap_cmim w=5.7u l=5.7u
 
 .save v(vdd) v(clk) v(rst) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2r) v(p2rb) v(ckq) v(rstd) v(rstdb) i(vdd)
-.tran 10p 500n
+.tran 10p 500n 0 10p
 
 .control
 run

@@ -59,7 +59,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq vdd q qload
 xlqb vdd qb qload
 
-.tran 0.05n 40n
+.tran 0.05n 40n 0 0.05n
 
 .control
 save v(q) v(qb)

@@ -75,7 +75,7 @@ xl6 vdd q6 qload
 * every one of the fourteen transitions on the same clock and at the same y (within 1 uV) as 1e-4,
 * and moved the p2r margins by up to 0.17 ns (Records, section Run time).
 .option reltol=1e-3
-.tran 1n {tstop}
+.tran 1n {tstop} 0 1n
 .csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
 
 .control

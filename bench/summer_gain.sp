@@ -30,7 +30,7 @@ rp1db p1dbs p1db 50
 
 xdut vdd 0 up un x1p x1n x2p x2n vcm p1d p1db p2r p2rb sp sn summer
 
-.tran 0.05n 100n
+.tran 0.05n 100n 0 0.05n
 .csparam ustep={ustep}
 
 .control

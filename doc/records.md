@@ -69,6 +69,7 @@ The changes of this revision, each compared against the setting it replaced:
 
 - comparator_offset caps its step at 50 ps because `.tran 0.05n 40n` has no fourth argument. A cap of 0.5 ns and then of 0.2 ns was tried on all 120 samples (`signoff sim signoff/dsm.toml comparator_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 30 -j 2`, scratch copies of commit 80146c7 with the deck edited, beside the unchanged deck). Both failed the comparison and were not kept: with 0.5 ns sample 1 at ss_cold moved from -10.20 to -2.62 mV and two samples at tt by two search steps (0.16 mV), and the sigma at ss_cold moved from 5.358 to 5.061 mV; with 0.2 ns the same sample moved to -4.96 mV, two more samples moved by two steps and the sigma at ss_cold read 5.120 mV. The other three corners' sigmas stayed within 0.03 mV. The 120 samples took 35.4 CPU minutes at 50 ps, 14.9 at 0.5 ns and 17.7 at 0.2 ns. That one sample's trip point moves by several mV with the step is not understood (comparator_offset_step_cap in signoff/pending).
 - quantizer_offset now stops each trial at 64 ns and reads q at 63.9 ns, 15.4 ns after the strobe, instead of 82 ns and 81.9 ns. The step cap is written out as 0.5 ns, which is what the former stop time gave, so the trial runs the same steps up to the new end, and a trial whose q has not reached 90 % of the supply at the read now ends the run with an error. Four samples at ss_cold and two at tt gave exactly the offsets of the former deck (-85.75 to -1.75 mV at ss_cold; scratch copies, `--samples 4 -j 2`), in 8 % less time (2.25 against 2.45 minutes for four samples on two cores). All 120 samples were then compared: the former deck in a scratch clone of 3bb1959 with bench/quantizer_offset.sp taken from commit 80146c7 and the present deck in this checkout (`signoff sim signoff/dsm.toml quantizer_offset --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/qoff_old` and `qoff_new`, run side by side, 27 and 26 minutes of wall time). Every one of the 120 offsets is the same in both, to the printed 0.01 mV, so each corner's sigma is too: 51.019 mV at tt, 45.243 at ss_cold, 63.878 at ss_hot and 54.935 at ff_hot, the figures of the sign-off run of 3bb1959.
+- clock_gen, comparator_delay, comparator_offset, quantizer and summer_gain now write their step cap as the fourth argument of .tran, equal to the print step, which is the cap that ngspice took by default (the smaller of the print step and a fiftieth of the run). Each was run once with the cap written out, in this checkout, against the clean-clone run of commit 74115cf: clock_gen, quantizer and comparator_offset's 30 samples at tt (`signoff sim signoff/dsm.toml clock_gen comparator_delay comparator_offset quantizer --corner tt -j 6`), comparator_delay at ss_cold, where its row is set, and summer_gain at tt (`signoff sim signoff/summer.toml summer_gain --corner tt -j 1`). Every printed measure and every offset sample was the same to the printed digit, so the time points are the same.
 
 The whole run, before and after this revision. Before is the clean-clone run of commit 80146c7 (`bash .ci/run`, empty HOME, CI=true, nothing else on the machine): 88 minutes of wall time and 658 CPU minutes, the shares read from signoff's logs. After is the clean-clone run of commit 3bb1959 under the same conditions, with the DWA in the channel, the model bench, the channel's block runs and model, the logic benches and two more planted faults added. Its CPU times were read from /proc every 5 s by a scratch sampler (not committed) that started 6.6 minutes in, so the processes that had ended by then (pytest, the layouts, the first comparator_offset samples and the dsm comparator_delay runs) are missing from it.
 
