@@ -18,7 +18,7 @@ The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the 
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending, and wrote out the step cap of five benches as ngspice had taken it by default (Records, section Run time). The clean-clone run of commit 74115cf, the first of those, printed the same figures and ended SIGNOFF OPEN. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending, and wrote out the step cap of five benches as ngspice had taken it by default (Records, section Run time). The clean-clone runs of commits 74115cf and a363c3e, the first and the last that changed more than documents, printed the same figures and ended SIGNOFF OPEN. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|

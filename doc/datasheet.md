@@ -106,7 +106,7 @@ The model bench (`make bench BENCH=model`) finds the parameters at its corner fr
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending, and wrote out the step cap of five benches as ngspice had taken it by default (Records, section Run time). The clean-clone run of commit 74115cf, the first of those, printed the same figures and ended SIGNOFF OPEN. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending, and wrote out the step cap of five benches as ngspice had taken it by default (Records, section Run time). The clean-clone runs of commits 74115cf and a363c3e, the first and the last that changed more than documents, printed the same figures and ended SIGNOFF OPEN. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
@@ -196,4 +196,4 @@ Power at 1.2 V, typical, 27 C is in the results above. It counts every bench sou
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 10.4 CPU minutes a corner, 7.3 to 8.0 of them in the threshold bisection. The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 minutes in the clean-clone run of commit 74115cf with nothing else on the machine. The Records note gives the time of each bench before and after this revision.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 10.4 CPU minutes a corner, 7.3 to 8.0 of them in the threshold bisection. The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.

@@ -122,6 +122,8 @@ A first run of 10 samples with no hold unit had read 26.6 mV, which the 20-sampl
 
 ## Sign-off run
 
+The clean-clone run of commit a363c3e (the five benches with their step cap written out; `bash .ci/run`, empty HOME, CI=true, nothing else on the machine) took 4846 s (80.8 minutes) of wall time and ended SIGNOFF OPEN on dsm, exit 0: pytest 93 passed and 1 expected failure, the spec stage (3940 s) open only on model_sndr and quantizer_input_offset, the faults stage (880 s) only on the Cs2 fault, and the comparator, ladder and summer configurations passed. Every figure of its report is that of the run of 74115cf to the printed digit.
+
 The clean-clone run of commit 74115cf (`bash .ci/run`, empty HOME, CI=true, nothing else on the machine) took 4699 s of wall time and ended SIGNOFF OPEN on dsm, exit 0: pytest 93 passed and 1 expected failure, the lock passed, the spec stage was open only on model_sndr and quantizer_input_offset and the faults stage only on the Cs2 fault, all three listed in signoff/pending, and the amplifier and DWA faults were caught. The comparator, ladder and summer configurations passed. Its figures are those of the run of 3bb1959 below.
 
 The clean-clone run of commit 3bb1959 (`bash .ci/run`, empty HOME, CI=true, with one record run of our own at the lowest priority (nice 19, the ss_cold loop reference of section Model) from minute 16 on, and the offset comparison of section Run time on the idle cores of its last 10 minutes) took 5716 s of wall time and ended SIGNOFF FAIL on dsm, exit 1: pytest 93 passed and 1 expected failure, the lock passed, the spec stage was open only on the pending rows model_sndr and quantizer_input_offset, and of the three faults the amplifier and DWA faults were caught, while the Cs2 fault failed because model_sndr fails without it too. That fault is now listed in signoff/pending, with nothing else changed. The comparator, ladder and summer configurations passed. The README and datasheet results come from this run.
