@@ -47,8 +47,10 @@ meas tran p2_rise when v(p2)=$&half rise=1 td=390n
 meas tran p2d_rise when v(p2d)=$&half rise=1 td=390n
 meas tran p2r_rise when v(p2r)=$&half rise=1 td=390n
 
+* STROBE END, INSIDE THE SUMMER RESET
+meas tran ckq_fall when v(ckq)=$&half fall=1 td=390n
+
 * PHASE 2 TO PHASE 1
-meas tran ckq_fall when v(ckq)=$&half fall=1 td=470n
 meas tran p2_fall when v(p2)=$&half fall=1 td=470n
 meas tran p2d_fall when v(p2d)=$&half fall=1 td=470n
 meas tran p2r_fall when v(p2r)=$&half fall=1 td=470n
@@ -82,7 +84,9 @@ let p2r_width = p2r_fall - p2r_rise
 let p2_after_p1d = p2_rise - p1d_fall
 let p2d_delay = p2d_rise - p2_rise
 let p1_after_p2d = p1_rise - p2d_fall
-let ckq_fall_to_p2 = ckq_fall - p2_fall
+let strobe_width = ckq_fall - ckq_rise
+let strobe_end_after_p2r = ckq_fall - p2r_rise
+let reset_after_strobe_end = p2r_fall - ckq_fall
 let p2r_fall_to_p2d = p2r_fall - p2d_fall
 let rst_delay = rstd_fall - 30.1n
 let power = -supply_current*v(vdd)[0]
@@ -141,8 +145,12 @@ let p2d_delay_ns = p2d_delay*1e9
 echo "p2d_delay_ns = $&p2d_delay_ns"
 let p1_after_p2d_ns = p1_after_p2d*1e9
 echo "p1_after_p2d_ns = $&p1_after_p2d_ns"
-let ckq_fall_after_p2_ns = ckq_fall_to_p2*1e9
-echo "ckq_fall_after_p2_ns = $&ckq_fall_after_p2_ns"
+let strobe_width_ns = strobe_width*1e9
+echo "strobe_width_ns = $&strobe_width_ns"
+let strobe_end_after_p2r_ns = strobe_end_after_p2r*1e9
+echo "strobe_end_after_p2r_ns = $&strobe_end_after_p2r_ns"
+let reset_after_strobe_end_ns = reset_after_strobe_end*1e9
+echo "reset_after_strobe_end_ns = $&reset_after_strobe_end_ns"
 let p2r_fall_after_p2d_ns = p2r_fall_to_p2d*1e9
 echo "p2r_fall_after_p2d_ns = $&p2r_fall_after_p2d_ns"
 let edge_max_ps = edge_max*1e12

@@ -79,7 +79,7 @@ xl6 vdd q6 qload
 .csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(ckq) v(p2r) v(p1d) v(vdd) v(ua) v(ub) v(x1a) v(x1b) v(x2a) v(x2b) v(xq.sp) v(xq.sn)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(ckq) v(p2r) v(p1d) v(vdd) v(ua) v(ub) v(x1a) v(x1b) v(x2a) v(x2b) v(xq.sp) v(xq.sn) v(xq.t1) v(xq.t4) v(xq.t7)
 run
 
 * SAMPLE INSTANTS
@@ -138,6 +138,20 @@ let thold = tlast+0.25e-9
 meas tran ylast find y at=$&tlast
 meas tran dtrack find dsum at=$&ttrack
 meas tran dhold find dsum at=$&thold
+* COMMON MODES AT THE STROBE
+* Read 50 ps before ckq crosses half the supply on that sample, before the strobe's own kick.
+meas tran tstrobe when v(ckq)=$&half rise=1 from=$&tlast
+let tcm = tstrobe-50e-12
+let sum_cm_t = 0.5*(v(xq.sp)+v(xq.sn))
+let tap_cm_t = 0.5*(v(xq.t1)+v(xq.t7))
+meas tran sum_cm find sum_cm_t at=$&tcm
+meas tran tap_cm find tap_cm_t at=$&tcm
+meas tran tap_mid find v(xq.t4) at=$&tcm
+let sum_cm_v = sum_cm
+let tap_cm_v = tap_cm
+let tap_mid_v = tap_mid
+let cm_difference_mv = 1000*(sum_cm-tap_cm)
+
 let alpha_track = dtrack/ylast
 let alpha_hold = dhold/ylast
 let gain_error_pct = 100*(gainsum/12-1)
@@ -149,5 +163,9 @@ echo "threshold_gain_error_pct = $&gain_error_pct"
 echo "bounces = $&bounces"
 echo "threshold_error_lsb = $&threshold_error_lsb"
 echo "p2r_margin_ns = $&p2r_margin_ns"
+echo "sum_cm_v = $&sum_cm_v"
+echo "tap_cm_v = $&tap_cm_v"
+echo "tap_mid_v = $&tap_mid_v"
+echo "cm_difference_mv = $&cm_difference_mv"
 .endc
 .end

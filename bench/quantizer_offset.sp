@@ -17,20 +17,21 @@ xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 
 * CLOCK PHASES
 * One sample a trial, in the channel's order. A first strobe while p2r holds the node at vcm leaves the
-* comparators as a decision leaves them, so the reset kick at the fall of ckq, 1 ns before p2r opens, is included.
-* p1d then tracks for 35 ns, ckq strobes 0.3 ns after p1d opens, and p2r resets the summer 12 ns after the strobe.
-* The summer settles in well under 35 ns, so the channel's 75 ns of tracking is not simulated.
+* comparators as a decision leaves them, and the strobe ends inside the reset, 12 ns after it began,
+* so the reset kick is drained before p2r opens at 40 ns. p1d then tracks for 35 ns and ckq strobes
+* 0.3 ns after p1d opens. The summer settles in well under 35 ns, so the channel's 75 ns of tracking
+* is not simulated.
 * q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
 * that has not reached a rail by then is an error, never a decision.
-vp2r p2rs 0 pwl(0 {vdd} 12n {vdd} 12.2n 0 60.3n 0 60.5n {vdd})
+vp2r p2rs 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
 rp2r p2rs p2r 50
-vp2rb p2rbs 0 pwl(0 0 12n 0 12.2n {vdd} 60.3n {vdd} 60.5n 0)
+vp2rb p2rbs 0 pwl(0 0 40n 0 40.2n {vdd})
 rp2rb p2rbs p2rb 50
-vp1d p1ds 0 pwl(0 0 13n 0 13.2n {vdd} 48n {vdd} 48.2n 0)
+vp1d p1ds 0 pwl(0 0 41n 0 41.2n {vdd} 76n {vdd} 76.2n 0)
 rp1d p1ds p1d 50
-vp1db p1dbs 0 pwl(0 {vdd} 13n {vdd} 13.2n 0 48n 0 48.2n {vdd})
+vp1db p1dbs 0 pwl(0 {vdd} 41n {vdd} 41.2n 0 76n 0 76.2n {vdd})
 rp1db p1dbs p1db 50
-vckq ckqs 0 pwl(0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0 48.3n 0 48.5n {vdd})
+vckq ckqs 0 pwl(0 0 1n 0 1.2n {vdd} 13n {vdd} 13.2n 0 76.3n 0 76.5n {vdd})
 rckq ckqs ckq 50
 
 * SIGNAL
@@ -65,8 +66,8 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq vdd q qload
 xlqb vdd qb qload
 
-* The step cap stays at the 0.5 ns that the former stop time of 82 ns gave.
-.tran 0.5n 64n 0 0.5n
+* The step cap stays at the 0.5 ns that an 82 ns stop time gave before.
+.tran 0.5n 92n 0 0.5n
 
 .control
 save v(q) v(qb)
@@ -84,7 +85,7 @@ while step < 10
   reset
   run
   let qdiff_t = v(q)-v(qb)
-  meas tran qdiff find qdiff_t at=63.9n
+  meas tran qdiff find qdiff_t at=91.9n
   set qdec = $&qdiff
   if abs(qdiff) < 0.9*v(vdd)[0]
     echo "Error: trial $&step not resolved at the read, q - qb = $&qdiff V"

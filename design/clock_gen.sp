@@ -51,8 +51,12 @@ xm39 p2_go clk_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xm40 p2_go p1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm41 p2_go_mid clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xm42 p2_go p1d p2_go_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xm43 ckq_b p2_go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two stages, strobe about 0.3 ns after p1d
-xm44 ckq_b p2_go vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The strobe ends a few nanoseconds after p2r rises, so the comparators' reset charge is drained
+* by the summer's top-plate reset, which then has the rest of phase 2 to settle.
+xm43 ckq_b p2_go ckq_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the former inverter
+xm104 ckq_mid strobe_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm44 ckq_b p2_go vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strobe about 0.3 ns after p1d
+xm103 ckq_b strobe_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm45 ckq ckq_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 110 fF strobe line
 xm46 ckq ckq_b vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.105p ps=14.36u pd=7.18u
 xm47 p2_rc_in p2_go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stiff against the RC
@@ -89,8 +93,9 @@ xm71 p2db p2d_edge_c vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=1.53p p
 xm72 p2db p2d_edge_c vdd vdd sg13_lv_pmos w=21u l=0.13u ng=6 as=4.76p ad=3.57p ps=30.72u pd=23.04u
 
 * SUMMER RESET
-xm73 late1 ckq vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak loaded stage, slows with the comparator
-xm74 late1 ckq vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The chain starts from p2_go, not ckq, so p2r stays on after the strobe ends.
+xm73 late1 p2_go vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak loaded stage, slows with the comparator
+xm74 late1 p2_go vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc4 late1 vss cap_cmim w=6.5u l=6.5u ; sets 13 ns at ss_cold
 xm75 late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm76 late2 late1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -121,6 +126,16 @@ xm95 p2r p2r_edge_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=
 xm96 p2r p2r_edge_b vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.105p ps=14.36u pd=7.18u
 xm97 p2rb p2r_edge_c vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm98 p2rb p2r_edge_c vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.105p ps=14.36u pd=7.18u
+
+* STROBE END
+xm105 late7 late vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two more chain stages after p2r rises
+xm106 late7 late vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc10 late7 vss cap_cmim w=6.5u l=6.5u
+xm107 late8 late7 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm108 late8 late7 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc11 late8 vss cap_cmim w=6.5u l=6.5u
+xm109 strobe_on late8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; squares the slow chain edge
+xm110 strobe_on late8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RESET DRIVERS
 xm99 rstd rst_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 60 fF of reset switches

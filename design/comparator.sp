@@ -20,7 +20,6 @@ xm10 op ckq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xm11 dl ckq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the branch nodes to avoid memory
 xm12 dr ckq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The equalizers make the reset the same for either decision, so the kick it leaves on the summing node carries no memory.
-* p2r opens about 1 ns after ckq falls, well before the reset would settle on its own.
 xm21 dl ckq dr vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm22 on ckq op vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
