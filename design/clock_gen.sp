@@ -53,8 +53,10 @@ xm41 p2_go_mid clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps
 xm42 p2_go p1d p2_go_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 * The strobe ends a few nanoseconds after p2r rises, so the comparators' reset charge is drained
 * by the summer's top-plate reset, which then has the rest of phase 2 to settle.
-xm43 ckq_b p2_go ckq_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the former inverter
-xm104 ckq_mid strobe_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* strobe_on sits next to the output so that its slow edges never swing a floating stack node, which
+* stopped the ss_cold quantizer bench with a time step too small.
+xm43 ckq_b strobe_on ckq_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the former inverter
+xm104 ckq_mid p2_go vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm44 ckq_b p2_go vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strobe about 0.3 ns after p1d
 xm103 ckq_b strobe_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm45 ckq ckq_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 110 fF strobe line
