@@ -3,7 +3,7 @@ ladder tap error against the ideal unit ratio
 
 * Units in each end resistor and in the core string that design/ladder.sp must have: the ratio this bench
 * expects. LVS ties the drawn ladder to design/ladder.sp, and layout/flash.py counts its units from there.
-.param end_units=15 core_units=8
+.param end_units=19 core_units=8
 
 * REFERENCES
 vqp vqps 0 0.8
