@@ -2,12 +2,20 @@ comparator resolve time, 1 mV at vcm, both polarities
 .include ../design/comparator.sp
 .include ../design/ladder.sp
 .include ../design/summer.sp
+.include ../design/clock_gen.sp
 
 .param period=156.25n
 .param vbig=10m vsmall=1m
 
+* SOLVER
+* The operating point goes straight to gmin stepping, as in the amplifier benches.
+.option noopiter
+
 * SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
+* One ohm of supply routing, as in the clock_gen bench, where an ideal source at the pins stalled
+* the gear step at the ss_cold clock edge.
+vdd vdds 0 {vdd}
+rdd vdds vdd 1
 vcms vcm 0 0.6
 vqp vqps 0 0.8
 rqp vqps vqrefp 50
@@ -16,19 +24,28 @@ rqn vqns vqrefn 50
 xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 
 * CLOCK PHASES
-* p1d falls at 78.875 ns and ckq rises 0.3 ns later in every cycle, as in the quantizer.
-vp1d p1ds 0 pulse(0 {vdd} 3.4n 0.2n 0.2n 75.175n {period})
-rp1d p1ds p1d 50
-vp1db p1dbs 0 pulse({vdd} 0 3.4n 0.2n 0.2n 75.175n {period})
-rp1db p1dbs p1db 50
-vckq ckqs 0 pulse(0 {vdd} 79.075n 0.2n 0.2n 77.175n {period})
-rckq ckqs ckq 50
-vp2r p2r 0 0
-vp2rb p2rb 0 {vdd}
+* The run starts at the end of a phase 2, so the operating point has p2r holding the summing node
+* at vcm and every comparator in reset. Each strobe follows p1d and ends inside p2r.
+vclk clks 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
+rclk clks clk 50
+vrst rst 0 0
+xclock vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb ckq rstd rstdb clock_gen
+xlp1 p1 0 cap_cmim w=10u l=10u ; rest of the channel, as in quantizer_thresholds
+xlp1b p1b 0 cap_cmim w=10u l=10u
+xlp2 p2 0 cap_cmim w=10u l=10u
+xlp2b p2b 0 cap_cmim w=10u l=10u
+xlp1d p1d 0 cap_cmim w=14u l=14u
+xlp1db p1db 0 cap_cmim w=14u l=14u
+xlp2d p2d 0 cap_cmim w=16u l=16u
+xlp2db p2db 0 cap_cmim w=16u l=16u
+xlrst rstd 0 cap_cmim w=5.7u l=5.7u
+xlrstb rstdb 0 cap_cmim w=5.7u l=5.7u
+xwq ckq 0 cparasitic c=20f ; strobe line, as in the quantizer
 
 * SUMMING NODE
 * Cycles 1 to 4 present -vbig, +vsmall, +vbig, -vsmall, so q must move in cycles 2 and 4.
-* The node is released by a mid-rail switch on p1d and then held by the summer, its inputs at vcm, and the comparator gates.
+* The node is driven by a mid-rail switch on p1d and then held by the summer, its inputs at vcm, and the comparator gates.
+* The input steps 1 ns after each clock rise, while p1d is still low.
 vin ind 0 pwl(0 {-vbig} {period} {-vbig} {period+1n} {vsmall} {2*period} {vsmall} {2*period+1n} {vbig} {3*period} {vbig} {3*period+1n} {-vsmall})
 bsp spd 0 v = 0.6+0.5*v(ind)
 bsn snd 0 v = 0.6-0.5*v(ind)
@@ -56,6 +73,11 @@ xk5 vdd 0 sp sn t5 t3 ckq k5 kb5 comparator
 xk6 vdd 0 sp sn t6 t2 ckq k6 kb6 comparator
 xk7 vdd 0 sp sn t7 t1 ckq k7 kb7 comparator
 
+* OUTPUT LATCHES
+* An SR latch holds while its comparator is in reset, so the operating point has two solutions
+* for each. The nodesets start them low, the state that cycle 1 decides anyway.
+.nodeset v(q)=0 v(k1)=0 v(k2)=0 v(k3)=0 v(k5)=0 v(k6)=0 v(k7)=0
+
 * NEXT STAGE
 .subckt qload vdd a
 cw a 0 10f
@@ -69,9 +91,9 @@ xlqb vdd qb qload
 .csparam period={period}
 
 .control
-save v(q) v(qb) v(ckq) v(vdd) v(sp) v(sn) i(vdut)
+save v(q) v(qb) v(ckq) v(vdut) v(sp) v(sn) i(vdut)
 run
-let half = 0.5*v(vdd)[0]
+let half = 0.5*v(vdut)[0]
 let t2 = period
 let t4 = 3*period
 meas tran tck2 when v(ckq)=$&half rise=1 from=$&t2
@@ -85,7 +107,7 @@ if fall_ns > rise_ns
   let resolve_ns = fall_ns
 end
 meas tran idut avg i(vdut) from=$&t2 to=$&t4
-let power_uw = -idut*v(vdd)[0]*1e6
+let power_uw = -idut*v(vdut)[0]*1e6
 echo "resolve_rise_ns = $&rise_ns"
 echo "resolve_fall_ns = $&fall_ns"
 echo "resolve_ns = $&resolve_ns"
