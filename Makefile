@@ -67,7 +67,7 @@ test: pytest
 pytest:
 	python3 -m pytest -q tests
 
-# The drawn leaves' configurations run beside the modulator's at low priority, so they take the
+# The drawn leaves' configurations and the crossing rows run beside the modulator's at low priority, so they take the
 # cores that its long channel runs leave idle near the end. Each log is printed once all have ended.
 LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
 
