@@ -103,7 +103,7 @@ The reviewers estimated the single-thread run time of the 300-clock channel tran
 Review of the drawn flash
 -------------------------
 
-One reader went through the landed netlists, benches, records and layout pictures after the flash was drawn, looking for faults between the parts. Cases F1 to F4 are entered with what they predict. They are mended in the quantizer redesign that follows, whose runs will confirm or refute them, and until then each stands in signoff/pending.
+One reader went through the landed netlists, benches, records and layout pictures after the flash was drawn, looking for faults between the parts. Cases F1 to F4 are entered with what they predicted and what the quantizer redesign found. F1 to F3 are mended, and F4 stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -117,22 +117,22 @@ One reader went through the landed netlists, benches, records and layout picture
    * - F1
      - ckq falls with p2, and p2r opens with p2d about 1 ns later, while the summer's top-plate reset needs about 12 ns at ss_cold. Most of the comparators' reset charge then stays on sp and sn. This predicts the summing node's common mode of 0.656 V at tt with x1 and x2 at vcm, part of the loop's quantizer gain, the overload miss at ss_cold and the crossing misses, and the collapse of the second offset attempt in the quantizer bench.
      - moves the loop's quantizer gain
-     - End the strobe inside the p2r window, early enough for the reset to settle before p2r opens; the NAND latch holds q for the DAC. Not done yet (review_f1_reset_on_floating_node).
+     - The strobe now ends two delay-chain stages after p2r rises, 57 to 69 ns before p2r opens, and the NAND latch holds q. The summing node at the strobe fell from 0.6625 to 0.6074 V at tt, and the loop's quantizer gain became 0.856 at tt and 0.8645 at ss_cold, 1 % apart instead of 11 %, before the ladder ends were refitted (Records, section Quantizer redesign). The offset barely moved (50.2 mV at tt), so the collapse of the second offset attempt had this cause but the offset itself does not.
      - quantizer bench with the summing node's common mode, make overload_reference and make overload at tt and ss_cold, quantizer_input_offset
    * - F2
      - Each strobe kicks every ladder tap, which is still about 15 mV high when y is sampled, by a different amount at bcs and wcs. The thresholds move about 10 % for 22 mV of common-mode difference between the two pairs, so a common kick of the ladder does not cancel. The sign-off corners pair wcs with 1.08 V and bcs with 1.32 V, where the effects partly cancel, and the crossings that miss are those where they add.
      - quantizer gain spread of about 13 % inside the ranges
-     - A stiffer ladder, more tap decoupling, or a comparator insensitive to the pairs' common-mode difference; the two adding crossings become rows. Not done yet (review_f2_tap_common_mode).
+     - Mended by F1 alone: with the strobe ending inside the reset, taps and summing node agree within 2.4 to 6.0 mV at the five crossings and 4.3 mV at tt, and the threshold spread varies by 4.4 % over the crossings instead of 11 %. The three crossings that missed are rows of our own in CI (Records, section Quantizer redesign).
      - make crossings; crossing rows once mended
    * - F3
      - The summer configuration's summer_gain row judges the summer with no comparators and no wire loads (0.177), while the loop sees 0.149 and the quantizer bench 0.146 to 0.152, so its window passes whatever the comparators' input capacitance.
      - row that cannot fail on its cause
-     - Load the summer with seven comparators and the quantizer's wire loads. The model bench's quantizer_thresholds run already measures the loaded gain (0.1494 at tt); the row itself is not changed yet (review_f3_summer_gain_unloaded).
+     - summer_gain instantiates the quantizer with its extracted comparators, ladder and wire loads (0.1469 to 0.1521 over the corners), and its window is centred on the gain the ladder's ends need, 7/46 for 19-unit ends.
      - summer configuration; model bench
    * - F4
      - quantizer_offset tracks for 35 ns where the channel tracks for 75 ns, so taps and summing node hold another share of their kicks at the strobe than in the loop.
      - offset figure from the wrong operating point
-     - Track at the channel's timing, from clock_gen or its phase timing. Not done yet (review_f4_offset_tracking).
+     - 76.7 ns of PWL tracking moved no sample by more than 1.5 mV, but phases from clock_gen itself moved samples by up to 193 mV (53.9 mV sigma over ten seeds), at six times the CPU time, so the cause lies in the generator's waveforms and the deck is not yet changed (review_f4_offset_tracking).
      - quantizer_input_offset
    * - F5
      - The noise budget had no line for DAC unit mismatch. With sel tied to q the 0.073 % mismatch of the 286 fF units is not shaped.

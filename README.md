@@ -86,7 +86,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | bench/ | ngspice testbenches, one for each row and a few of our own |
 | layout/ | the klayout.db script that draws the comparator, the ladder and the summer |
 | scripts/ | the channel and model command benches, the model's parameter extraction, SNDR, mean code and power, loop path gains, the DWA scripts and the plot scripts |
-| signoff/ | sign-off configurations (the modulator, and one for each drawn leaf), the locked limits, the open items, and record configurations under signoff/records |
+| signoff/ | sign-off configurations (the modulator, one for each drawn leaf, and the quantizer rows at three corner crossings), the locked limits, the open items, and record configurations under signoff/records |
 | rtl/ | the data-weighted averaging logic and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the loop and its testbench |
 | flow/ | the OpenROAD flow configuration and constraints of the DWA |

@@ -36,14 +36,14 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | integrator2_network | Cs2 of 0.5 pF and Cint2 of 0.25 pF a side, switches and reset |
 | integrator2 | integrator2_network and ota2 |
 | summer | capacitive summing network of 125 fF units (Cu 250 fF, C1 500 fF, C2 125 fF) with 0.5 pF of hold capacitance a side, reset to vcm on p2r |
-| ladder | 38 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 15 units, taps t1 to t7 with 0.2 pF MIM decoupling; 3.6 to 4.4 uA (ladder configuration, extracted) |
+| ladder | 46 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 19 units, taps t1 to t7 with 0.2 pF MIM decoupling; about 3.3 uA |
 | comparator | StrongARM latch with a signal pair and a threshold pair in each branch, equalized reset, NAND SR latch |
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
 | dwa | data-weighted averaging of the seven DAC units in SystemVerilog (rtl/dwa.sv), between q and sel |
 | model | real-number SystemVerilog model of the loop (model/dsm_model.sv), with its parameters from block runs at each corner |
 
-The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. The summer's gain is then 0.168 (alpha_track of the quantizer bench at every corner) rather than the 0.26 first planned. The ladder's end resistors are 15 core units instead of the 9.5 first planned. They are fitted on the slow ramp of the quantizer bench with the extracted leaves, which the quantizer_threshold_error row judges: the extracted comparator inputs and the kick that decided comparators leave on the summing node place the thresholds further apart than the summer's gain alone would. The loop's own decisions show the thresholds about 10 % closer than the ramp does, which is open (Loop coefficients and overload, below). The comparators subtract tap pairs, so a common kick of the ladder cancels.
+The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.147 to 0.152 over the corners (summer_gain, summer configuration) rather than the 0.26 first planned. The ladder's end resistors are 19 core units, so the taps ask for a gain of 7/46 = 0.152 and the thresholds sit at their ideal spacing. A common kick of the ladder does not cancel, although each comparator subtracts a tap pair, because its thresholds move with the common-mode difference between the summing node and the taps, by about 10 % for 22 mV. The strobe therefore ends inside the summer reset, and both sit within 6 mV of each other at the strobe at every corner and crossing that was run (Records, section Quantizer redesign).
 
 The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator has its four input devices as two-finger common-centroid pairs with shorted dummies, in two mirror halves whose crossings swap layers so the two sides carry the same wiring. The ladder is one row of equal rppd units with two shorted dummies at each end. The summer is an 8 by 6 array of 125 fF units with a dummy ring, the sp units in one half and the sn units in the other.
 
@@ -77,13 +77,13 @@ The DWA logic drives sel from q. In the channel bench it runs through ngspice's 
 |---|---|
 | p1 falls | first |
 | p1d falls, bottom plates open | 0.57 to 0.91 ns after p1 |
-| ckq rises, comparators strobe | 0.16 to 0.39 ns after p1d |
-| p2, then p2d, rise | 2.3 to 3.6 ns after p1, then 0.85 to 1.35 ns |
-| p2r rises, summer reset | 7.3 to 16.3 ns after ckq |
-| ckq falls | with p2 |
-| p2r falls | with p2d |
+| ckq rises, comparators strobe | 0.17 to 0.41 ns after p1d |
+| p2, then p2d, rise | 2.3 to 3.7 ns after p1, then 0.85 to 1.35 ns |
+| p2r rises, summer reset | 7.2 to 16.1 ns after ckq |
+| ckq falls, comparators reset | 2.2 to 4.8 ns after p2r rises (ckq high for 9.4 to 20.9 ns) |
+| p2r falls | with p2d, 57 to 69 ns after ckq falls |
 
-These spans come from the clock_gen bench on the schematic (`make bench BENCH=clock_gen CORNER=...` at each of the four corners), ff_hot giving the short ends and ss_cold or ss_hot the long ones.
+These spans come from the clock_gen bench on the schematic of commit 2661ae7 (`signoff sim signoff/dsm.toml clock_gen --corner tt,ss_cold,ss_hot,ff_hot`), ff_hot giving the short ends and ss_cold or ss_hot the long ones. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node and the taps drains to vcm before the node floats again. The NAND latch of each comparator holds q from the decision until the next one.
 
 The DWA pointer advances on the falling clock edge, which ends phase 1, while q still holds the last decision. sel then moves at that edge and again when the new decision settles, and holds from there until the next falling edge, after p2d has fallen. The stock flow times the q-to-sel path at 2.97 ns at the slow corner against 20 ns allowed, and the channel bench counts every select that moves between ckq + 20 ns and the fall of p2d (sel_late_moves, our own row, at most 0 at every corner).
 
@@ -145,7 +145,7 @@ DRC and LVS of the three leaves passed in the same run. The planted ladder, ampl
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch run of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the present comparator drawing, the 15-unit ladder ends and the amplifiers' CMFB reference from their output-stage replicas, the fit at tt gave a1 = 0.999, a2 = 1.994, k1 = 2.008, k2 = 0.507, a summer gain of 0.149 and a quantizer gain of 1.0445, with x1 and x2 peaking at 114.2 and 138.8 mV against the 114 mV of the ideal loop. Before the replica the outputs sat 53 and 69 mV above vcm in the loop, the comparator's thresholds moved with the summing node's common mode, and the quantizer gain was 1.112 (x2 176 mV). x2 is still 21.8 % above plan, against the 20 % the review allows; this stays open (loop_quantizer_gain in signoff/pending).
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch run of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the strobe ending inside the summer reset and 19-unit ladder ends, the fit gave a1 = 0.999, a2 = 1.994, k1 = 1.998, k2 = 0.507, a summer gain of 0.150 and a quantizer gain of 1.063 at tt, and a quantizer gain of 1.003 at ss_cold, with x1 and x2 peaking at 100.6 and 136.1 mV at tt and 89.1 and 121.2 mV at ss_cold against the 114 mV of the ideal loop. Before the strobe was moved, the summing node's common mode set the loop's quantizer gain (1.04 at tt, 1.16 at ss_cold). The 6.3 % at tt is above the 5 % allowed and stays open (loop_quantizer_gain in signoff/pending).
 
 The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present design files (`signoff sim signoff/dsm.toml overload`, the run of `make overload`, at tt and ss_cold, extracted leaves, scratch runs), x1 and x2 come back inside +-150 mV within 10 clocks at tt (peaks of 103.6 and 129.4 mV after clock 16), and not within 16 clocks at ss_cold (last clock outside: 20; peaks of 142.8 and 169.6 mV). The Records note has the tables, with the earlier netlists' runs.
 
@@ -171,7 +171,7 @@ The offset of the middle comparator referred to the summer input, 30 seeds at ea
 
 ## Corner crossings
 
-Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, but the threshold error of our own row is 0.32 LSB at ff and at ss, 1.08 V, -40 C with bcs passives and 0.31 LSB at ff, 1.32 V, 85 C with wcs passives, against 0.25; the thresholds close up at 1.08 V and open at 1.32 V, which is open (crossings_quantizer_threshold in signoff/pending). With the present design files and sel tied to q, before the DWA was in the loop, the channel met dc_error at ff, 1.08 V, 85 C (0.00 %FS, 329.5 uW) and at ss, 1.32 V, -40 C (0.00 %FS, 359.0 uW) (Records, section Corner crossings).
+Each block's shortest bench was also run once, outside CI, at five crossings that the sign-off corners do not cover: ff at 1.08 V and 85 C with bcs passives, ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and -40 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. The benches were comparator_delay, clock_gen, ota1_loop and ota2_loop, on the schematic, from decks that signoff wrote with their model lines and supply edited. Every figure met its limit, and none of those crossings is worse than ff_hot for the differential phase margins or for the clock. The new worst cases are the common-mode phase margins with bcs passives under ss transistors (65.8 deg for ota1 and 76.7 deg for ota2) and ota1's hold-phase margin of 57.8 deg at ff, 1.08 V, 85 C. Those runs were of an earlier revision. With the present netlist and the extracted quantizer leaves, `make crossings` ran the quantizer bench and a nominal offset sample at the five crossings: the reset margin (5.41 ns worst) and the nominal offset (0.74 mV worst) are met everywhere, and with the strobe ending inside the summer reset and 19-unit ladder ends the threshold error of our own row is 0.111 to 0.166 LSB at all five, against 0.25 (0.31 to 0.32 LSB at three of them before). Those three are rows of our own in CI, in the crossings configuration. With the present design files and sel tied to q, before the DWA was in the loop, the channel met dc_error at ff, 1.08 V, 85 C (0.00 %FS, 329.5 uW) and at ss, 1.32 V, -40 C (0.00 %FS, 359.0 uW) (Records, section Corner crossings).
 
 ## Noise and power budgets
 

@@ -14,6 +14,7 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Slow edges at ss_cold.** The first drivers gave 330 to 420 ps edges on the delayed lines. Drivers were made about 1.5 times larger behind fanout-of-three pre-drivers (267 ps worst).
 - **Slow p2r edge.** The end of the delay chain drove the output NAND directly (311 ps at tt). Two sharpening inverters were added.
 - **p2r chain too slow.** With L = 1 um the chain gave 20 ns at ss_cold. It uses L = 0.5 um inverters loaded by MIM caps (13.2 ns).
+- **Time step too small at the strobe end.** Once ckq ended two chain stages after p2r rose, the overload bench at ss_cold stopped at 1.04 us with a time step too small at vdd, where the squaring inverter after the slow chain edge turned the strobe off for the first time. Twice its width carried the run past that point, and the quantizer bench at ss_cold then stopped the same way at 0.95 us, where the same edge turned the strobe gate back on at the start of phase 1 with the gate at the bottom of the NAND stack. The strobe gate now sits next to the NAND output and p2_go at the bottom, so the slow edge never swings the floating node between them, and both benches run through.
 
 ## Quantizer
 
@@ -21,7 +22,8 @@ Each failure met while designing, with its cause and fix. Corners are those of t
 - **Held value jumped about 20 % when p1d opened.** The bottom-plate switches inject signal-dependent charge onto floating plates. The switches were narrowed to 0.3 um and 0.6 um for each 125 fF unit and scaled with their capacitor, so every input sees the same gain, and the ladder ratio absorbs the rest.
 - **Hysteresis of about 0.2 LSB from the latch reset.** The reset kick depended on the last decision, and p2r opens only about 0.7 ns after ckq falls, so the kick was frozen onto the summing node. PMOS equalizers across the branch and latch nodes, gated by ckq, remove it.
 - **Hysteresis from the SR latch, and 1 mV not resolved at ss_cold.** The NAND latch loaded the two latch nodes differently depending on its stored state. Two inverters on each side now isolate it, the first switching near 0.4 V.
-- **Slow ladder common-mode recovery.** A strobe kicks every tap the same way, and the taps recover through the end resistors into all seven tap caps in 35 to 40 ns, which leaves them about 15 mV high when y is sampled. It is harmless because each comparator subtracts a tap pair. The single-tap time constant still meets 10 ns.
+- **Slow ladder common-mode recovery.** A strobe kicks every tap the same way, and the taps recover through the end resistors into all seven tap caps in 35 to 40 ns, which left them about 15 mV high at the strobe while the strobe ended with p2. That was taken as harmless because each comparator subtracts a tap pair, but the comparator's thresholds move with the common-mode difference between its two pairs (next note). With the strobe ending inside the summer reset the taps sit 3 mV above 0.6 V at the strobe.
+- **Thresholds set by a common-mode difference.** The slow ramp placed the thresholds within 0.11 LSB although the loaded summer gain (0.1495) is 19 % below what 15-unit ladder ends need (7/38). The comparators' reset charge, frozen onto the summing node about 1 ns before p2r opened, held the node 44 mV above the taps at tt, and that difference closed the thresholds up by about the same 19 %. It moved with corner, supply and the amplifiers' common mode, which set the loop's quantizer gain (1.04 to 1.16) and the three crossing misses. The strobe now ends inside the summer reset, the two common modes agree within 4.3 mV, and the thresholds open to 1.19 times their spacing at both tt and ss_cold, so the ladder ends are refitted to the loaded gain.
 
 ## Quantizer offset
 
@@ -33,6 +35,7 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 - **Sign check with an unequal tap pair.** Putting (t4, t3) on the device under test left t3 with three gates and t4 with one, and the search ran to the edge of its range. The sign check uses a series source instead.
 - **Quantizer bench operating point at ss_cold.** It failed with a ramp span (ymax) of 0.4 V and converges with 0.45 V, which stays.
 - **Quantizer gain of 1.107 in the loop.** With 13-unit ladder ends the slow ramp of the quantizer bench placed every threshold within 0.06 LSB, but the thresholds fitted from the channel's own decisions were spaced 0.90 LSB apart, and x2 swung to 153 mV against the planned 114 mV. The cause of the difference between the two benches is not found. The ends became 11 units, fitted in the loop (Records, section Loop coefficients and overload).
+- **The second attempt did not hold on the mended timing.** Rebuilt on the schematic with the strobe ending inside the reset (a tail never switched off, 12u/2u and 10u/2u inputs, an 8u/1u latch, 94 fF units with no hold capacitors), it read 13.57 mV at tt over 30 seeds, not 8.6 mV, because its first figures came from a deck that began each trial in reset. Resized (24u/1u signal and 18u/2u threshold inputs, a 6u/1u latch, no branch-node reset devices, 125 fF units, 8-unit ladder ends) it reads 11.19 mV at tt and 8.06 mV at ss_cold on the schematic for 99 uW more, and it is not drawn yet (Records, section Quantizer redesign).
 - **Less hold capacitance did not lower the offset enough, and spread the thresholds.** Third attempt at the quantizer offset, with the extracted comparator of the earlier drawing and the schematic summer at tt, 20 samples each: 0, 1 and 2 hold units a side gave 36.8, 39.1 and 38.3 mV, against 46.1 mV with the four units kept (present drawing). With no hold unit a slow ramp at tt placed the thresholds 1.58 times their ideal spacing, because more of each decided comparator's kick stays on the summing node. A latch of 4u/0.5u instead of 2u/0.2u gave 28.4 against 26.6 mV on 10 samples, no gain. The four hold units stay (Records, section Quantizer offset).
 
 ## Amplifiers and integrators
@@ -60,7 +63,7 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 
 - **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. That first run was on the schematic with the earlier summer; with the extracted leaves and 15-unit ladder ends it was still missed at tt and ss_cold (x2 203 and 213 mV after clock 16), through the quantizer gain of the next note. With the amplifiers' common mode mended it recovers at tt in 10 clocks and still misses at ss_cold (20 clocks, x2 170 mV after clock 16).
 
-- **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). The same dependence on supply and temperature makes the ramp miss 0.25 LSB at three corner crossings (0.31 to 0.32 LSB; Records, section Corner crossings). Fix, in part: each amplifier's CMFB took vbp as the gate voltage that its half of the load needs, but the output driver did not carry the current of its design, so the outputs sat 25 to 79 mV above vcm over the corners. A replica of one finger of each output-stage device, with the CMFB device diode-connected, now gives that reference (cref), and the outputs sit 9 mV below to 33 mV above vcm. The loop's quantizer gain at tt fell from 1.112 to 1.0445 and the overload recovers at tt in 10 clocks, but x2 still peaks 21.8 % above plan and ss_cold still misses recovery (Records, section Loop coefficients and overload). Not done: making the comparator's two pairs see the same common mode.
+- **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). The same dependence on supply and temperature makes the ramp miss 0.25 LSB at three corner crossings (0.31 to 0.32 LSB; Records, section Corner crossings). Fix, in part: each amplifier's CMFB took vbp as the gate voltage that its half of the load needs, but the output driver did not carry the current of its design, so the outputs sat 25 to 79 mV above vcm over the corners. A replica of one finger of each output-stage device, with the CMFB device diode-connected, now gives that reference (cref), and the outputs sit 9 mV below to 33 mV above vcm. The loop's quantizer gain at tt fell from 1.112 to 1.0445 and the overload recovers at tt in 10 clocks, but x2 still peaks 21.8 % above plan and ss_cold still misses recovery (Records, section Loop coefficients and overload). The rest went once the strobe ended inside the summer reset: the two pairs then see common modes within 6 mV, and with 19-unit ends the loop's quantizer gain is 1.063 at tt and 1.003 at ss_cold (Records, section Quantizer redesign).
 
 ## Layout
 

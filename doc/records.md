@@ -305,3 +305,163 @@ rtl/dwa.sv passes its self-checking bench (bench/dwa_check.sv: 24,516 checks ove
 
 The stock OpenROAD flow of the kit (`make dwa_flow`, scripts/dwa_flow.sh, slow and fast corners with a 5 % derate, 156.25 ns clock, q arriving 1 to 11 ns after the falling edge and 20 ns allowed from q to sel) routed 184 cells on a 112.6 um square with 0 route and antenna violations, a setup slack of 17.03 ns (the q to sel path at the slow corner), a hold slack of 0.26 ns (pointer to pointer at the fast corner) and a q-to-sel delay of 2.97 ns at the slow corner, in 100 s on two cores. At the typical corner the flow's netlist draws 24.8 uW with every q bit toggling in half the clocks, against the 30 uW of the power budget.
 
+## Quantizer redesign
+
+The review of the drawn flash (Design review, section Review of the drawn flash, cases F1 to F4) traced the common-mode dependence of the thresholds to timing and to benches that judged the quantizer away from the loop. The causes were mended first, each measured with the present comparator before anything else changed.
+
+### Strobe inside the summer reset (F1)
+
+The strobe ckq used to fall with p2, about 1 ns before p2r opened, so most of the comparators' reset charge stayed on the floating summing node. ckq now falls two delay-chain stages after p2r rises, and the chain that makes p2r starts from p2_go instead of ckq, so p2r still ends with p2d. The clock_gen bench on the schematic of commit 2661ae7 (`signoff sim signoff/dsm.toml clock_gen --corner tt,ss_cold,ss_hot,ff_hot`):
+
+| Corner | ckq high | ckq falls after p2r rises | p2r falls after ckq falls | p2r after ckq rises | non-overlap |
+|---|---|---|---|---|---|
+| tt | 12.07 ns | 2.79 ns | 66.01 ns | 9.28 ns | 2.05 ns |
+| ss_cold | 16.83 ns | 3.93 ns | 61.19 ns | 12.90 ns | 2.77 ns |
+| ss_hot | 20.89 ns | 4.80 ns | 57.14 ns | 16.09 ns | 2.77 ns |
+| ff_hot | 9.42 ns | 2.20 ns | 68.69 ns | 7.22 ns | 1.64 ns |
+
+The top-plate reset settles in about 12 ns at ss_cold, so at least 57 ns is left after the strobe ends. Two stops of the simulator at the new edge were mended on the way (Design failures, section Clock generator).
+
+The quantizer bench now prints the common modes of the summing node and of the outer tap pair 50 ps before the strobe on the last sample of the up ramp. With the extracted leaves and 15-unit ladder ends, before (scratch clone of f4b0f24 with only the new lines of the bench) and after (commit 2661ae7), `signoff sim signoff/dsm.toml quantizer --corner tt,ss_cold -j 2`:
+
+| Corner | Clock | Summing node | Taps t1, t7 | Difference | threshold_gain_error_pct | threshold_error_lsb | alpha_track | p2r_margin_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.6625 V | 0.6183 V | 44.2 mV | +0.19 | 0.111 | 0.1490 | 7.63 |
+| tt | after | 0.6074 V | 0.6031 V | 4.3 mV | +19.0 | 0.624 | 0.1495 | 7.34 |
+| ss_cold | before | 0.6504 V | 0.6171 V | 33.4 mV | -2.44 | 0.112 | 0.1511 | 9.15 |
+| ss_cold | after | 0.6077 V | 0.6036 V | 4.1 mV | +18.6 | 0.624 | 0.1515 | 8.08 |
+
+Both nodes now sit within 8 mV of vcm and within 4.3 mV of each other, and the taps no longer carry most of their strobe kick. The thresholds open up by 19 % at both corners, the spread that the summer's loaded gain predicts against 15-unit ends (7/38 needed, 0.1495 measured). Before, the 44 mV by which the summing node sat above the taps had closed them up by about the same amount, which is why the ramp placed them within 0.11 LSB. The threshold spread now differs by 0.4 % between tt and ss_cold, against 2.6 % before.
+
+In the loop, `signoff sim signoff/dsm.toml overload --corner C --at overload_v=0 -j 1` and `... overload --corner C -j 1` (the runs of make overload_reference and make overload) in a clone of commit 2661ae7, extracted leaves:
+
+| Corner | Clock | Quantizer gain (path fit) | alpha | Peak x1, x2 of the tone after clock 16 | Overload: last clock outside +-150 mV | Overload: peak x1, x2 after clock 16 |
+|---|---|---|---|---|---|---|
+| tt | before | 1.0445 | 0.1492 | 114.2, 138.8 mV | 10 | 103.6, 129.4 mV |
+| tt | after | 0.8560 | 0.1497 | 90.2, 139.2 mV | 10 | 88.1, 135.5 mV |
+| ss_cold | before | 1.161 | (not fitted) | (not run) | 20 | 142.8, 169.6 mV |
+| ss_cold | after | 0.8645 | 0.1514 | 89.2, 150.1 mV | 58 | 108.2, 190.6 mV |
+
+The before rows are those of section Loop coefficients and overload. The loop's quantizer gain now follows the ramp (1/1.19 = 0.84) and differs by 1 % between the corners, against 11 % before, so the loop and the ramp agree once the common modes do. The gain itself is 14 % low, and x2 runs to 150 mV at ss_cold with the tone alone, so recovery at ss_cold is missed until the ladder ends are refitted to the loaded summer. At ss_cold the fit of a2 left 11.4 mV rms against 0.46 mV at tt, which was not traced.
+
+quantizer_input_offset with the F1 timing in its deck (first strobe ending 12 ns into a 40 ns reset, 35 ns of tracking, commit 4c26055), 30 samples, extracted leaves: 50.2 mV at tt (mean -19.2 mV) and 45.8 mV at ss_cold, against 51.0 and 45.2 mV before (`signoff sim signoff/dsm.toml quantizer_offset --corner C -j 1`). The offset is set by mismatch and by the summing node's capacitance, and the reset kick was not its cause.
+
+### Taps and summing node at one common mode (F2)
+
+With the strobe ending inside the reset, the strobe's kick has drained from the taps before the next sample, and the summing node starts each sample at vcm. The same quantizer bench at the five crossings of make crossings (`signoff sim signoff/records/crossings.toml quantizer --corner ff_low_hot,ss_high_cold,ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs -j 5`, clone of commit 2661ae7, 15-unit ends):
+
+| Crossing | Summing node | Taps t1, t7 | Difference | threshold_gain_error_pct | alpha_track | p2r_margin_ns |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 0.6085 V | 0.6025 V | 6.0 mV | +21.2 | 0.1467 | 7.54 |
+| ss, 1.32 V, -40 C, wcs | 0.6061 V | 0.6033 V | 2.9 mV | +16.8 | 0.1520 | 6.30 |
+| ff, 1.08 V, -40 C, bcs | 0.6087 V | 0.6027 V | 6.0 mV | +19.0 | 0.1466 | 5.21 |
+| ss, 1.08 V, -40 C, bcs | 0.6089 V | 0.6031 V | 5.8 mV | +19.0 | 0.1467 | 6.82 |
+| ff, 1.32 V, 85 C, wcs | 0.6057 V | 0.6033 V | 2.4 mV | +19.0 | 0.1518 | 7.15 |
+
+The two common modes agree within 6 mV everywhere, against 22 to 44 mV before, and the threshold spread varies by 4.4 % over the crossings, against 11 % before (0.309 to 0.324 LSB at the three that missed). No stiffer ladder or larger tap capacitor was needed. The crossing rows that follow are in section Ladder refit.
+
+### The summer judged with its load (F3)
+
+summer_gain now instantiates the quantizer itself with ckq low, so the summer carries the seven comparators in their reset state, the ladder and the quantizer's wire loads, and the summer configuration extracts all three drawn leaves. Its window is centred on the gain that the ladder's ends need for a quantizer gain of 1, 7/(8 + 2 Re), 5 % either way. `signoff run signoff/summer.toml -j 1` (commit 7022ebd):
+
+| Load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| summer alone (before) | 0.177 | | | |
+| schematic comparators, ladder, wire loads (scratch, tt only) | 0.1653 | | | |
+| extracted comparators, ladder, wire loads | 0.1497 | 0.1517 | 0.1521 | 0.1469 |
+
+The extracted figure is the loop's (0.1494 in the model bench's quantizer_thresholds run, 0.1497 in the loop fit at tt). With 15-unit ends (window 0.1750 to 0.1934) the row missed at every corner, which is what the ramp's 19 % spread had shown.
+
+### Offset bench at the channel's timing (F4)
+
+quantizer_offset on PWL phases was moved to the channel's 75 ns of tracking in two ways, at tt with the extracted leaves (scratch clones of commit 4c26055, the first ten seeds):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| PWL phases, 35 ns of tracking (the committed deck) | -12.25 | -47.25 | -31.25 | -92.75 | -47.25 | -3.25 | -40.75 | -12.75 | -20.75 | -58.25 |
+| PWL phases at the clock_gen timing of tt, 76.7 ns of tracking | -11.75 | -46.25 | -30.75 | -91.25 | -46.75 | -2.75 | -40.25 | -13.25 | -20.75 | -57.75 |
+| clock_gen itself, loaded as in quantizer_thresholds, 76.7 ns of tracking | -6.25 | -39.25 | 4.25 | 100.25 | -20.25 | -86.75 | 61.75 | -17.75 | 46.25 | 29.25 |
+
+The tracking time moves no sample by more than 1.5 mV (at 60 s of CPU a sample against 49 s), so the tap and summing-node kicks have settled in 35 ns. The clock generator's own phases move samples by up to 193 mV, with a sigma of 53.9 mV over these ten against 26.7 mV for the PWL deck on the same seeds (50.2 mV over all 30). Sample 4 at u = 0 decided low whatever the first decision had been (first strobe at -200, 0 and +200 mV), so this is not memory of the previous decision. The cause was not traced; the edges and complement skews of the generator's lines, the strobe's position against the bottom-plate edge and its supply, which here goes through 1 ohm, are what differ. The clock_gen deck takes 297 s of CPU a sample against 49 s, because most of its 1700 time points a trial fall on the generator's edges, so 120 samples would take about 10 CPU hours. It is not in CI. The committed deck keeps its PWL phases, and review_f4_offset_tracking stays open in signoff/pending with this comparison; a deck that runs the ten trials of a sample as ten clocks of one transient is the next step.
+
+comparator_delay, which judges the specification's resolve-time row, is now clocked by clock_gen from the end of a phase 2, so its operating point has p2r holding the summing node and every comparator in reset. It goes straight to gmin stepping and sets the seven SR latches low, and the fallback to a transient operating point is gone from its log. `signoff run signoff/comparator.toml -j 1`: 3.949 ns at ss_cold against 3.999 ns before; `signoff sim signoff/dsm.toml comparator_delay --corner ss_cold -j 1`: 4.004 ns against 4.106 ns.
+
+### Offset attempts on the mended timing
+
+The model says how far the offset must go. The model bench's parameters at ss_hot (clean-clone run of commit a363c3e) with its seven thresholds replaced by their ideal places plus a Gaussian draw (scratch script, four draws a sigma, eight seeds each, `scripts/run_model.py ... --set thresholdK_v=...`), worst of eight seeds:
+
+| Threshold sigma at the input | Draw 1 | Draw 2 | Draw 3 | Draw 4 |
+|---|---|---|---|---|
+| 0 (ideal thresholds) | 70.90 dB | | | |
+| 5 mV | 70.77 | 71.20 | 70.94 | 70.55 |
+| 8 mV | 70.72 | 70.98 | 70.54 | 70.63 |
+| 12 mV | 70.21 | 69.83 | 70.25 | 70.81 |
+
+So 12 mV leaves the worst corner at about 70 dB, and the rest of that corner's margin goes to ota1's noise (24 uV at ss_hot) and the other impairments, which hold the ideal-threshold figure at 70.9 dB.
+
+Two more attempts were made on the schematic at the F1 timing (offset deck of commit 4c26055, a scratch configuration without the three layout keys, 30 seeds each):
+
+4. The second attempt rebuilt (a tail never switched off, here 1u/6u with its gate on vdd at 14.5 uW a comparator, 12u/2u signal and 10u/2u threshold inputs, an 8u/1u latch, 94 fF summer units with no hold capacitors, 15-unit ends): 13.57 mV at tt. Its earlier 8.6 mV came from the deck that started each trial in reset and does not hold.
+5. The same idea resized (a 1u/6u tail at 12.8 uA, 24u/1u signal and 18u/2u threshold inputs, a 6u/1u latch, the branch-node reset devices removed and the equalizer kept, 125 fF units with no hold capacitors, 8-unit ladder ends): 11.19 mV at tt and 8.06 mV at ss_cold, with the quantizer bench at tt placing every threshold within 0.111 LSB (p2r margin 1.78 ns), a resolve time of 6.19 ns at ss_cold and comparator_offset 1.43 mV at tt. The seven comparators then draw 107 uW against 8 uW, 99 uW more. At ss_hot two of 30 samples stopped with a time step too small at 7.4 ns (node vcm), so that corner has no figure. The threshold pair is smaller in W/L than the signal pair because the unheld summing node droops about 250 mV during the strobe while the taps hold, which tilts the current towards the threshold pair.
+
+Attempt 5 meets the row on the schematic at two corners, by 7 % at tt, and it is neither drawn nor extracted, and the drawing moved the present design's offset from 35.5 to 51.0 mV. It is the starting point of the next step, not landed here.
+
+### Compact comparator drawing
+
+A first cut of the compact drawing of the present comparator (two device rows mirrored about the axis, 16 common-centroid input fingers of 2u/0.5u at the row ends, the tail as two fingers with its drain on the axis, no dummies, short hand-placed Metal2 tracks, every pair crossing the axis once) was made in a scratch clone of commit 4c26055. `signoff run signoff/comparator.toml -j 1` passed DRC and LVS:
+
+| Figure | Goal | Compact drawing | Present drawing |
+|---|---|---|---|
+| area | below 1200 um2 | 917.3 um2 | 5077 um2 |
+| extracted transistors | at most 46 | 45 | 63 |
+| resolve time, ss_cold, extracted | at most 1.5 times the schematic's 1.10 ns | 1.41 ns | 4.0 ns |
+| on to op | | 1.92 fF | 12.5 fF |
+| on, op to vss | | 2.22, 2.24 fF | 8.3 fF |
+| ckq to sp, sn | | 0.000, 0.003 fF | 1.24 fF |
+
+The ladder and summer configurations still passed with it, and the planted ladder fault still applies. Loaded by it, summer_gain reads 0.1564 to 0.1603 over the corners (commit 7022ebd with the drawing). It is not landed, because the quantizer bench, at its reltol of 1e-3, stops with a time step too small at vdd near a strobe edge with it (at 0.39 us at tt and ss_cold with the present clock, and at 1.18 to 3.67 us in the helper's clone), while the same deck at the configuration's 1e-4 ran through (16.7 minutes) and placed the thresholds 1.268 times their spacing with 15-unit ends, wider than its gain alone predicts. One nanofarad at the bench's supply pin, as the channel decks have, carried the truncated bench past 0.39 us, and the overload deck, which has it, ran its first 3 us at tt and ss_cold with the compact drawing. Landing it needs the quantizer bench run through at every corner and crossing and a ladder fitted to its wider spread.
+
+### Ladder refit
+
+The ends became 19 units, which scales the thresholds by 38/46 from the 15-unit runs above (commit 8e5cdf5). The slow ramp with the extracted leaves, `signoff sim signoff/dsm.toml quantizer --corner tt,ss_cold,ss_hot,ff_hot -j 4` in a clone of that commit:
+
+| Corner | threshold_error_lsb | threshold_gain_error_pct | Summing node, taps | p2r_margin_ns |
+|---|---|---|---|---|
+| tt | 0.111 | -2.44 | 0.6074, 0.6038 V | 7.19 |
+| ss_cold | 0.112 | -2.44 | 0.6078, 0.6044 V | 8.59 |
+| ss_hot | 0.112 | -1.13 | 0.6080, 0.6055 V | 11.31 |
+| ff_hot | 0.151 | +1.06 | 0.6063, 0.6032 V | 5.89 |
+
+The ramp steps 18 mV a clock, so each transition is placed within +-0.079 LSB, and the spread between corners is now 3.5 %.
+
+In the loop, the same runs as for F1 in a clone of commit 8e5cdf5:
+
+| Corner | Quantizer gain (path fit) | Peak x1, x2 of the tone after clock 16 | Overload: last clock outside +-150 mV | Overload: peak x1, x2 after clock 16 |
+|---|---|---|---|---|
+| tt | 1.0628 | 100.6, 136.1 mV | 10 | 118.0, 141.9 mV |
+| ss_cold | 1.0031 | 89.1, 121.2 mV | 20 | 142.5, 176.0 mV |
+
+Both states stay within 20 % of the ideal loop's 114 mV with the tone alone, x2 at tt by 0.7 mV. The loop's quantizer gain is within 5 % of 1 at ss_cold and 6.3 % above it at tt, where the ramp reads 2.4 % (about 1.025), so ramp and loop still differ by about 4 % at tt. At ss_cold the overload still needs 20 clocks and leaves x2 at 176 mV, beyond 1.3 times 114 mV, so loop_quantizer_gain and overload_recovery stay open with these figures.
+
+The five crossings with 19-unit ends (`signoff sim signoff/records/crossings.toml quantizer --corner ... -j 5`, same clone):
+
+| Crossing | threshold_error_lsb | threshold_gain_error_pct | Summing node minus taps | p2r_margin_ns |
+|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 0.151 | +1.06 | 5.3 mV | 7.51 |
+| ss, 1.32 V, -40 C, wcs | 0.166 | -4.62 | 2.3 mV | 6.63 |
+| ff, 1.08 V, -40 C, bcs | 0.111 | -2.44 | 5.6 mV | 5.07 |
+| ss, 1.08 V, -40 C, bcs | 0.111 | -2.44 | 5.3 mV | 6.64 |
+| ff, 1.32 V, 85 C, wcs | 0.111 | +0.19 | 1.6 mV | 7.19 |
+
+quantizer_threshold_error is met at all five. The three that missed (ff and ss at 1.08 V, -40 C with bcs passives, and ff at 1.32 V, 85 C with wcs passives) are rows of our own in CI, in the configuration crossings (signoff/crossings.toml), which holds only the quantizer bench and that row at those three corners and does not include the locked limits.
+
+With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C -j 2`, same clone) reads 70.51 dB at tt, 71.28 at ss_cold, 69.72 at ss_hot and 69.66 at ff_hot for the worst of eight seeds, against 66.84, 66.53, 64.40 and 66.76 dB before, with thresholds from the same seed-11 draw that still carry 48.5, 51.0, 65.6 and 50.0 mV rms of offset. The thresholds no longer close up with the common mode, and the largest errors now push the outer thresholds outwards (+86 to +117 mV on the top one), which the loop tolerates better. model_sndr (68 dB) is met at every corner. The 70 dB at the worst corner that the redesign asks is not (model_sndr_margin in signoff/pending), and the Cs2 fault, which read 28.3 to 31.4 dB, now has a passing row to fail.
+
+### Run time of the changed benches
+
+| Bench | Before | After | What changed |
+|---|---|---|---|
+| quantizer, one corner | 9.4 to 9.7 min (section Run time) | 15.2 to 16.1 min with four to six other simulations on the cores, 12.2 to 13.5 min a crossing | the 46-unit ladder and the new clock; not timed alone |
+| comparator_delay, ss_cold | 65 s | 114 s | clocked by clock_gen (the helper's runs of commit 4c26055) |
+| summer_gain, one corner | 8 s (tt, schematic comparators) | 12 s (tt) | the whole quantizer with its extracted leaves as its load |
+| crossings configuration | new | three quantizer runs, about 40 CPU minutes | rows of our own |
