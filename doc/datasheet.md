@@ -106,12 +106,12 @@ The model bench (`make bench BENCH=model`) finds the parameters at its corner fr
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 3bb1959, whose design files, benches, logic and model are those of this revision; the commits after it changed documents, the plot script and its plots, a Makefile comment and signoff/pending, and wrote out the step cap of five benches as ngspice had taken it by default (Records, section Run time). The clean-clone runs of commits 74115cf and a363c3e, the first and the last that changed more than documents, printed the same figures and ended SIGNOFF OPEN. Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit ab829a2, the quantizer redesign's first landing (strobe inside the summer reset, 19-unit ladder ends, summer_gain with its load, crossing rows). That run ended with exit 2 on two items that were not yet on the open list, comparator_offset_sigma and the starved crossing runs; commit 780ea67 lists the first and raises the time-out of the second, and no clean-clone run of it was made (Records, section Quantizer redesign). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 4.11 ns (4.00 ns in the comparator configuration) | ss_cold | extracted |
-| comparator_offset_sigma | <= 10 mV | 7.68 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
+| comparator_resolve_time | <= 10 ns | 4.01 ns (3.95 ns in the comparator configuration) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 11.62 mV (sigma of 30 seeds; 7.68 mV on the samples of the 15-unit ladder), missed (open) | ff_hot at 1.08 V | extracted |
 | ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
 | ota1_phase_margin | >= 60 deg | 63.1 deg | ff_hot | schematic |
 | ota1_hold_phase_margin | >= 45 deg | 53.9 deg | ff_hot | schematic |
@@ -123,9 +123,9 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
 | dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
 | dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
-| power | <= 700 uW | 349.5 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 64.40 dB (66.84 at tt, 66.53 at ss_cold, 66.76 at ff_hot), worst of eight seeds, missed (open) | ss_hot | model |
-| model_sndr_stretch | >= 72 dB | 64.40 dB, printed as a stretch row | ss_hot | model |
+| power | <= 700 uW | 349.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 69.66 dB (70.51 at tt, 71.28 at ss_cold, 69.72 at ss_hot), worst of eight seeds | ff_hot | model |
+| model_sndr_stretch | >= 72 dB | 69.66 dB, printed as a stretch row | ff_hot | model |
 | model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
 | dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
@@ -134,14 +134,15 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | dwa_route_violations | 0 | 0 | | logic, routed |
 | dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.152 LSB | ss_hot | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 6.06 ns | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 63.9 mV (sigma of 30 seeds; 45.2 mV least, at ss_cold), missed (open) | ss_hot | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB | ff_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 5.89 ns | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 61.2 mV (sigma of 30 seeds; 44.5 mV least, at ss_cold), missed (open) | ss_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
-| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0006 % | ss_hot | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.171 to 0.189 | 0.1770 | ff_hot | extracted summer alone |
+| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0007 % | | extracted ladder alone |
+| summer_gain (own, summer configuration) | 0.1446 to 0.1598 | 0.1469 (0.1522 at most) | ff_hot | extracted summer, comparators and ladder |
+| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | not measured in that run, two of three runs starved at low priority (0.111 to 0.166 LSB at the five crossings in a run of commit 8e5cdf5) | three crossings | extracted |
 
-DRC and LVS of the three leaves passed in the same run. The planted ladder, amplifier and DWA faults were caught. The planted Cs2 fault took the model to 28.3 to 31.4 dB at the four corners, but signoff counts it as caught only once model_sndr is met without it, so it is listed as open. The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and, now that model_sndr is met without it, the Cs2 fault). The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Loop coefficients and overload
 
@@ -151,7 +152,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
+The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves, before the strobe moved inside the summer reset and the ladder ends became 19 units; they were not regenerated from the run of commit ab829a2. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
@@ -163,7 +164,7 @@ The channel at tt with the DWA in the loop, for a DC input at half of full scale
 
 ![Model output spectrum at ss_hot](img/model_spectrum.png)
 
-The model's output for the half-scale tone at ss_hot, the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB). At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
+The model's output for the half-scale tone at ss_hot, then the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB, run of commit 3bb1959; the run of commit ab829a2 reads 69.72 dB there and 69.66 dB at ff_hot). At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
 
 ![Quantizer offset distribution](img/quantizer_offset.png)
 
