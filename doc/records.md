@@ -473,4 +473,4 @@ With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C 
 - comparator_offset_sigma, a row of the specification, read 11.62 mV at ff_hot, 1.08 V (9.96 at ss_hot, 9.34 at tt, 6.73 at ss_cold) against 10 mV, where the run of commit 3bb1959 read 7.68 mV at worst. Rerun alone at ff_hot with only design/ladder.sp taken back from commit f4b0f24 (`signoff sim signoff/dsm.toml comparator_offset --corner ff_hot -j 4`, scratch clone), it read 7.68 mV again. Every sample changed, not by a common shift (sample 1 at ss_cold from -10.20 to 1.29 mV), while the four corners of the new run stay correlated with each other. That points to the kit's mismatch draws being dealt out again once the extracted ladder holds eight more resistors, rather than to the ladder's impedance, which at the middle tap moved from about 25 to 30 kohm behind 1.4 pF of tap capacitance. This was not proven. Either way the row sits near its limit, and it is listed open in signoff/pending. The offset attempts' comparator read 1.43 mV at tt on the schematic.
 - The crossings configuration ran at low priority beside the channel, and two of its three quantizer runs (about 13 minutes alone) had not finished when their 60-minute time-out ended them. The time-out is now 120 minutes.
 
-Everything else matched the runs above: pytest 93 passed and 1 expected failure, lock PASS, 25 of 27 spec items of the modulator, dc_error 0.1116 %FS, power 349.14 uW, comparator_resolve_time 4.006 ns, model_sndr 69.66 dB at worst (ff_hot), model_agreement 0.1116 %FS, quantizer_threshold_error 0.151 LSB at worst, quantizer_reset_margin 5.89 ns, clock_nonoverlap 1.644 ns, dwa_sel_late_moves 0 at every corner, and the DWA flow's figures as before. All three planted faults were caught, the Cs2 fault included, now that model_sndr passes without it. quantizer_input_offset read 47.8, 44.5, 61.2 and 50.1 mV at tt, ss_cold, ss_hot and ff_hot (listed open). The comparator, ladder and summer configurations passed. No clean-clone run of the commit with these two changes was made in this revision.
+Everything else matched the runs above: pytest 93 passed and 1 expected failure, lock PASS, 25 of 27 spec items of the modulator, dc_error 0.1116 %FS, power 349.14 uW, comparator_resolve_time 4.006 ns, model_sndr 69.66 dB at worst (ff_hot), model_agreement 0.1116 %FS, quantizer_threshold_error 0.151 LSB at worst, quantizer_reset_margin 5.89 ns, clock_nonoverlap 1.644 ns, dwa_sel_late_moves 0 at every corner, and the DWA flow's figures as before. All three planted faults were caught, the Cs2 fault included, now that model_sndr passes without it. quantizer_input_offset read 47.8, 44.5, 61.2 and 50.1 mV at tt, ss_cold, ss_hot and ff_hot (listed open). The comparator, ladder and summer configurations passed. No whole clean-clone run of the commit with these two changes (780ea67) was made in this revision. Its crossings configuration alone on a clean clone (`signoff run signoff/crossings.toml -j 3`, nothing else running) passed in 631 s, with quantizer_threshold_error 0.111 LSB at all three crossings.
