@@ -26,20 +26,7 @@ xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 * CLOCK PHASES
 * The run starts at the end of a phase 2, so the operating point has p2r holding the summing node
 * at vcm and every comparator in reset. Each strobe follows p1d and ends inside p2r.
-vclk clks 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
-rclk clks clk 50
-vrst rst 0 0
-xclock vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb ckq rstd rstdb clock_gen
-xlp1 p1 0 cap_cmim w=10u l=10u ; rest of the channel, as in quantizer_thresholds
-xlp1b p1b 0 cap_cmim w=10u l=10u
-xlp2 p2 0 cap_cmim w=10u l=10u
-xlp2b p2b 0 cap_cmim w=10u l=10u
-xlp1d p1d 0 cap_cmim w=14u l=14u
-xlp1db p1db 0 cap_cmim w=14u l=14u
-xlp2d p2d 0 cap_cmim w=16u l=16u
-xlp2db p2db 0 cap_cmim w=16u l=16u
-xlrst rstd 0 cap_cmim w=5.7u l=5.7u
-xlrstb rstdb 0 cap_cmim w=5.7u l=5.7u
+.include clock_phases.inc
 xwq ckq 0 cparasitic c=20f ; strobe line, as in the quantizer
 
 * SUMMING NODE
