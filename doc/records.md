@@ -474,3 +474,5 @@ With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C 
 - The crossings configuration ran at low priority beside the channel, and two of its three quantizer runs (about 13 minutes alone) had not finished when their 60-minute time-out ended them. The time-out is now 120 minutes.
 
 Everything else matched the runs above: pytest 93 passed and 1 expected failure, lock PASS, 25 of 27 spec items of the modulator, dc_error 0.1116 %FS, power 349.14 uW, comparator_resolve_time 4.006 ns, model_sndr 69.66 dB at worst (ff_hot), model_agreement 0.1116 %FS, quantizer_threshold_error 0.151 LSB at worst, quantizer_reset_margin 5.89 ns, clock_nonoverlap 1.644 ns, dwa_sel_late_moves 0 at every corner, and the DWA flow's figures as before. All three planted faults were caught, the Cs2 fault included, now that model_sndr passes without it. quantizer_input_offset read 47.8, 44.5, 61.2 and 50.1 mV at tt, ss_cold, ss_hot and ff_hot (listed open). The comparator, ladder and summer configurations passed. No whole clean-clone run of the commit with these two changes (780ea67) was made in this revision. Its crossings configuration alone on a clean clone (`signoff run signoff/crossings.toml -j 3`, nothing else running) passed in 631 s, with quantizer_threshold_error 0.111 LSB at all three crossings.
+
+The clock generator and its phase loads, the same fourteen lines in the quantizer, quantizer_thresholds and comparator_delay decks, now come from one include (bench/clock_phases.inc, commit e059bb9), expanded where the lines stood. Rerun on a clean clone of that commit, each printed the figures of the run of commit ab829a2 to the digit: comparator_delay 4.0062 ns at ss_cold and 3.9477 ns in the comparator configuration, quantizer 0.111159 LSB and 7.19 ns at tt, and the model bench, whose thresholds come from quantizer_thresholds, 70.507927 dB at tt.
