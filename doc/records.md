@@ -421,6 +421,42 @@ A first cut of the compact drawing of the present comparator (two device rows mi
 
 The ladder and summer configurations still passed with it, and the planted ladder fault still applies. Loaded by it, summer_gain reads 0.1564 to 0.1603 over the corners (commit 7022ebd with the drawing). It is not landed, because the quantizer bench, at its reltol of 1e-3, stops with a time step too small at vdd near a strobe edge with it (at 0.39 us at tt and ss_cold with the present clock, and at 1.18 to 3.67 us in the helper's clone), while the same deck at the configuration's 1e-4 ran through (16.7 minutes) and placed the thresholds 1.268 times their spacing with 15-unit ends, wider than its gain alone predicts. One nanofarad at the bench's supply pin, as the channel decks have, carried the truncated bench past 0.39 us, and the overload deck, which has it, ran its first 3 us at tt and ss_cold with the compact drawing. Landing it needs the quantizer bench run through at every corner and crossing and a ladder fitted to its wider spread.
 
+A second pass with the same drawing on commit e1ad783 (scratch clone, the drawing's patch applied, extracted leaves) ran the quantizer bench at the configuration's reltol of 1e-4 and refitted the ends to 20 units (7/48 needed), the count that the 1.268 spread of the 15-unit run asks for. `signoff sim signoff/dsm.toml quantizer --corner C -j 1`, 15 minutes a corner with six other simulations on the cores:
+
+| Corner | threshold_error_lsb | threshold_gain_error_pct | alpha_track, alpha_hold | Summing node minus taps | p2r_margin_ns |
+|---|---|---|---|---|---|
+| tt | 0.111 | -2.44 | 0.1583, 0.1629 | 1.0 mV | 8.23 |
+| ss_cold | 0.152 | -0.25 | 0.1598, 0.1630 | 1.3 mV | 11.28 |
+
+So on the ramp the compact drawing with 20-unit ends places the thresholds as the present drawing does with 19. Three other measures do not agree with that count:
+
+- summer_gain, loaded by the compact comparators (`signoff run signoff/summer.toml -j 1`, window re-centred on 7/48), reads 0.1564 to 0.1603 against 0.1385 to 0.1531, 7 to 10 % above the gain that 20-unit ends need. With the present drawing the static gain and the ramp agree within about 3 %.
+- The effective gain that the ramp implies at tt, 7/48 times 1.024, is 0.149, 5.5 % below the summer's own 0.158 in the same run. With the present drawing it lies 3 to 6 % above the static gain. We read this as kickback of the seven comparators on the shared summing node: those that decide early move sp and sn by an amount that grows with how many decided each way, which is linear in the index of the comparator that is deciding and so acts as a gain. Its sign and size depend on the drawing's loads on the latch and branch nodes, which the compact drawing cut by a factor of four to six.
+- The loop's fit (make overload_reference's run and path_gains.py) at ss_cold read a quantizer gain of 0.9446 from three comparators before the run stopped at 14.0 us, where the ramp reads 1.0025.
+
+The channel decks do not run with the compact drawing. The overload deck (gear, reltol 1e-3, 1 ohm and 1 nF at the supply) stopped with a time step too small at node vdd at tt at 2.28 us and at ss_cold at 14.0 us. Every stop in the channel fell about 80 ns into the clock period, 2 ns after clk falls, where the strobe begins. The quantizer bench at reltol 1e-3 with the same 1 nF at its supply stopped at 3.20 us at tt, also at a strobe's start, and a cut of it that writes every node from 1.80 us on stopped at 1.810 us, at a strobe's end. Four changes were tried one at a time:
+
+| Change | Quantizer bench cut | Overload deck, tt | Overload deck, ss_cold |
+|---|---|---|---|
+| none | stops at 1.810 us | stops at 2.28 us | stops at 14.00 us |
+| 2, 1 and 2 fF of wire load on ckq_b, ckq_mid and strobe_on in clock_gen | runs to its end at 3.3 us | stops at 11.96 us | stops at 6.81 us |
+| itl4 = 100 | stops at 1.810 us | not run | not run |
+| abstol = 1e-10 | runs to its end | stops at 4.62 us | stops at 7.12 us |
+| method = trap | runs to its end | stops at 15.56 us | stops at 8.53 us |
+
+None carries the channel through, and the cause was not found. The compact drawing regenerates about three times faster than the present one (1.41 ns against 4.0 ns at ss_cold), and seven comparators do so within a fraction of a nanosecond of one another at every strobe. It stays out of the product: landing it needs the channel decks to run through, and a ladder count that the summer's static gain, the ramp and the loop agree on, which with this comparator they do not.
+
+### Comparator offset with more samples
+
+comparator_offset_sigma read 11.62 mV at ff_hot in the clean-clone run of commit ab829a2 and 7.68 mV with the 15-unit ladder on other mismatch draws. The same bench with 100 samples, on a clean clone of that commit (`signoff sim signoff/dsm.toml comparator_offset --corner C --samples 100 -j 1`, 1.08 V):
+
+| Corner | Samples 1 to 30 | 31 to 60 | 61 to 90 | All 100 |
+|---|---|---|---|---|
+| tt | 9.34 | 7.28 | 8.53 | 8.72 mV |
+| ff_hot | 11.62 | 9.04 | 10.31 | 10.72 mV |
+
+Sets of 30 differ by up to 28 %. At ff_hot the comparator's sigma is about 10.7 mV, above the 10 mV row, and 11.62 mV is an ordinary set of 30 from it. The 7.68 mV of the other draws lies low for 30 samples of that sigma (a chance of about 1.4 %, from 200,000 sets of 30 Gaussian draws in a scratch script), so a renewed deal of draws can explain it, though that is not proven. The row is missed by the design, not by the draw, and only a comparator change mends it.
+
 ### Ladder refit
 
 The ends became 19 units, which scales the thresholds by 38/46 from the 15-unit runs above (commit 8e5cdf5). The slow ramp with the extracted leaves, `signoff sim signoff/dsm.toml quantizer --corner tt,ss_cold,ss_hot,ff_hot -j 4` in a clone of that commit:
