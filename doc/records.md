@@ -444,7 +444,7 @@ The channel decks do not run with the compact drawing. The overload deck (gear, 
 | abstol = 1e-10 | runs to its end | stops at 4.62 us | stops at 7.12 us |
 | method = trap | runs to its end | stops at 15.56 us | stops at 8.53 us |
 
-None carries the channel through, and the cause was not found. The compact drawing regenerates about three times faster than the present one (1.41 ns against 4.0 ns at ss_cold), and seven comparators do so within a fraction of a nanosecond of one another at every strobe. It stays out of the product: landing it needs the channel decks to run through, and a ladder count that the summer's static gain, the ramp and the loop agree on, which with this comparator they do not.
+None carries the channel through, and the cause was not found. In a cut of the overload deck at tt that writes every node from 2.265 us on and stops at 2.2773 us like the whole run, every node lies between rails up to the stop. The last accepted steps grew from 74 to 117 ps while the SR-latch inputs (sb, rb) of five comparators fell by about 1 V in one step, and the next step was cut to 1e-21 s without converging. The compact drawing regenerates about three times faster than the present one (1.41 ns against 4.0 ns at ss_cold), and seven comparators do so within a fraction of a nanosecond of one another at every strobe. It stays out of the product: landing it needs the channel decks to run through, and a ladder count that the summer's static gain, the ramp and the loop agree on, which with this comparator they do not.
 
 ### Comparator offset with more samples
 
