@@ -2,8 +2,9 @@ quantizer offset referred to the summer input, binary search of the trip point i
 .include ../design/summer.sp
 .include ../design/ladder.sp
 .include ../design/comparator.sp
+.include ../design/clock_gen.sp
 
-.param vin=0
+.param period=156.25n
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -15,30 +16,11 @@ vqn vqns 0 0.4
 rqn vqns vqrefn 50
 xlad vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 
-* CLOCK PHASES
-* One sample a trial, in the channel's order. A first strobe while p2r holds the node at vcm leaves the
-* comparators as a decision leaves them, and the strobe ends inside the reset, 12 ns after it began,
-* so the reset kick is drained before p2r opens at 40 ns. p1d then tracks for 35 ns and ckq strobes
-* 0.3 ns after p1d opens. The summer settles in well under 35 ns, so the channel's 75 ns of tracking
-* is not simulated.
-* q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
-* that has not reached a rail by then is an error, never a decision.
-vp2r p2rs 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
-rp2r p2rs p2r 50
-vp2rb p2rbs 0 pwl(0 0 40n 0 40.2n {vdd})
-rp2rb p2rbs p2rb 50
-vp1d p1ds 0 pwl(0 0 41n 0 41.2n {vdd} 76n {vdd} 76.2n 0)
-rp1d p1ds p1d 50
-vp1db p1dbs 0 pwl(0 {vdd} 41n {vdd} 41.2n 0 76n 0 76.2n {vdd})
-rp1db p1dbs p1db 50
-vckq ckqs 0 pwl(0 0 1n 0 1.2n {vdd} 13n {vdd} 13.2n 0 76.3n 0 76.5n {vdd})
-rckq ckqs ckq 50
-
 * SIGNAL
-* x1 and x2 sit at vcm, so y is u alone.
-vup ua 0 {0.6+vin/2}
+* x1 and x2 sit at vcm, so y is u alone. The control script alters vup and vun in phase 2.
+vup ua 0 0.6
 rdp ua up 200
-vun ub 0 {0.6-vin/2}
+vun ub 0 0.6
 rdn ub un 200
 rx1p vcms x1p 200
 rx1n vcms x1n 200
@@ -66,36 +48,72 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq vdd q qload
 xlqb vdd qb qload
 
-* The step cap stays at the 0.5 ns that an 82 ns stop time gave before.
-.tran 0.5n 92n 0 0.5n
+* CLOCK PHASES
+* Mismatch is drawn in netlist order, so the clock generator is placed after every measured
+* device. A seed then keeps its draw of the summer and the comparators when the clocking changes.
+.include clock_phases.inc
+
+* SOLVER
+* KLU takes a fifth off the run, most of which is spent on the clock generator's edges. The
+* tracking is quiet, so the step cap is 1 ns.
+.option klu
+
+* Clock 0 settles at u = 0 and clock k (1 to 10) is trial k. The run stops 25 ns after each
+* clk fall, past the read at every corner, and resumes with the next u.
+.tran 0.5n {11*period} 0 1n
+.csparam period={period}
 
 .control
-save v(q) v(qb)
+save v(q) v(qb) v(ckq) v(vdd)
 
 * BINARY SEARCH
 * q high means u beat the comparator's threshold, so the trip point lies below.
-* 10 steps over +-256 mV leave 0.5 mV of resolution, a 24th of the 12 mV row. They are the first
-* ten trials of the former 13-step search (0.06 mV), so a result moves by at most 0.25 mV.
+* 10 steps over +-256 mV leave 0.5 mV of resolution, a 24th of the 12 mV row.
+* q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
+* that has not reached a rail by then is an error, never a decision.
 let lo = -256m
 let hi = 256m
+* A stop condition fires again at every later point until it is deleted. The first stop prints
+* the operating point's stale Newton message, which is not a failure.
 let step = 0
 while step < 10
-  let mid = 0.5*(lo+hi)
-  alterparam vin = $&mid
-  reset
-  run
-  let qdiff_t = v(q)-v(qb)
-  meas tran qdiff find qdiff_t at=91.9n
-  set qdec = $&qdiff
-  if abs(qdiff) < 0.9*v(vdd)[0]
+  let tfall = (step + 1.5)*period
+  let tstop = tfall + 25n
+  stop when time > $&tstop
+  if step = 0
+    run
+  else
+    resume
+  end
+  delete all
+
+  let half = 0.5*v(vdd)[0]
+  meas tran tstrobe when v(ckq)=$&half rise=1 from=$&tfall
+  if tstrobe < tfall
+    echo "Error: trial $&step has no strobe"
+  end
+  let tread = tstrobe + 15.4n
+  if tread > tstop
+    echo "Error: trial $&step read at $&tread s, after the stop"
+  end
+  meas tran qread find v(q) at=$&tread
+  meas tran qbread find v(qb) at=$&tread
+  let qdiff = qread - qbread
+  if abs(qdiff) < 1.8*half
     echo "Error: trial $&step not resolved at the read, q - qb = $&qdiff V"
   end
-  destroy all
-  if $qdec > 0
+  let mid = 0.5*(lo+hi)
+  if qdiff > 0
     let hi = mid
   else
     let lo = mid
   end
+
+  let mid = 0.5*(lo+hi)
+  let vp = 0.6 + mid/2
+  let vn = 0.6 - mid/2
+  alter vup dc = $&vp
+  alter vun dc = $&vn
   let step = step + 1
 end
 let offset_mv = 500*(lo+hi)

@@ -103,7 +103,7 @@ The reviewers estimated the single-thread run time of the 300-clock channel tran
 Review of the drawn flash
 -------------------------
 
-One reader went through the landed netlists, benches, records and layout pictures after the flash was drawn, looking for faults between the parts. Cases F1 to F4 are entered with what they predicted and what the quantizer redesign found. F1 to F3 are mended, and F4 stands in signoff/pending.
+One reader went through the landed netlists, benches, records and layout pictures after the flash was drawn, looking for faults between the parts. Cases F1 to F4 are entered with what they predicted and what the quantizer redesign found. F1 to F4 are mended.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ One reader went through the landed netlists, benches, records and layout picture
    * - F4
      - quantizer_offset tracks for 35 ns where the channel tracks for 75 ns, so taps and summing node hold another share of their kicks at the strobe than in the loop.
      - offset figure from the wrong operating point
-     - 76.7 ns of PWL tracking moved no sample by more than 1.5 mV, but phases from clock_gen itself moved samples by up to 193 mV (53.9 mV sigma over ten seeds), at six times the CPU time, so the cause lies in the generator's waveforms and the deck is not yet changed (review_f4_offset_tracking).
+     - The deck now runs a sample's ten trials as ten clocks of one transient clocked by clock_gen, with the generator placed after the measured devices. On the same draws at tt no sample moved by more than 4 mV from the PWL deck, and 30 seeds read 46.4 mV against 47.8 mV. The 193 mV moves of an earlier clock_gen deck came from its netlist order, which dealt the kit's mismatch draws out again, not from the generator's waveforms (Records, section Quantizer redesign). The deck costs 2.4 times the CPU time.
      - quantizer_input_offset
    * - F5
      - The noise budget had no line for DAC unit mismatch. With sel tied to q the 0.073 % mismatch of the 286 fF units is not shaped.

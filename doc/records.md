@@ -384,6 +384,19 @@ quantizer_offset on PWL phases was moved to the channel's 75 ns of tracking in t
 
 The tracking time moves no sample by more than 1.5 mV (at 60 s of CPU a sample against 49 s), so the tap and summing-node kicks have settled in 35 ns. The clock generator's own phases move samples by up to 193 mV, with a sigma of 53.9 mV over these ten against 26.7 mV for the PWL deck on the same seeds (50.2 mV over all 30). Sample 4 at u = 0 decided low whatever the first decision had been (first strobe at -200, 0 and +200 mV), so this is not memory of the previous decision. The cause was not traced; the edges and complement skews of the generator's lines, the strobe's position against the bottom-plate edge and its supply, which here goes through 1 ohm, are what differ. The clock_gen deck takes 297 s of CPU a sample against 49 s, because most of its 1700 time points a trial fall on the generator's edges, so 120 samples would take about 10 CPU hours. It is not in CI. The committed deck keeps its PWL phases, and review_f4_offset_tracking stays open in signoff/pending with this comparison; a deck that runs the ten trials of a sample as ten clocks of one transient is the next step.
 
+That next step is now the deck. bench/quantizer_offset.sp runs a sample's ten trials as ten clocks of one transient, clocked by clock_gen through bench/clock_phases.inc, so the summing node, the taps, the comparators and the clock carry their state from one trial to the next as in the loop, and each corner gets its own phase timing. Clock 0 settles at u = 0, and the run stops 25 ns after each clk fall, reads q 15.4 ns after the strobe as before, alters u during phase 2 and resumes. The clock generator is placed after every measured device, because the kit draws mismatch in netlist order. That order is also why the clock_gen deck above moved the samples so much: it placed the generator ahead of the summer and the comparators, so each seed dealt them other draws. An unpowered clock generator placed ahead of the summer in the PWL deck moved seeds 1, 4 and 9 from -73.75, 28.25 and 140.25 mV to 20.75, -79.25 and 30.25 mV, and the new deck with its include moved ahead of the summer read -8.25 and 40.25 mV for seeds 1 and 2 against -71.25 and -16.75 mV. So the 53.9 against 26.7 mV above compared two sets of draws, not two timings.
+
+Before and after at tt on the same draws, extracted leaves (scratch clones of commit e1ad783, `signoff sim signoff/dsm.toml quantizer_offset --corner tt -j 1`, the first ten seeds, one deck after the other):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| PWL phases, 35 ns of tracking | -73.75 | -16.75 | 35.25 | 28.25 | -19.75 | 21.25 | 23.75 | 72.25 | 140.25 | 17.75 |
+| ten clocks of one transient from clock_gen | -71.25 | -16.75 | 32.75 | 29.25 | -18.75 | 18.75 | 23.25 | 69.25 | 136.25 | 18.75 |
+
+No sample moves by more than 4 mV, and the larger moves come with the larger offsets (about 3 % on seeds 8 and 9). Over 30 seeds the new deck reads 46.4 mV (mean -7.4 mV), against 47.8 mV for the PWL deck on the same draws in the clean-clone run of commit ab829a2. The PWL deck's ten seeds above differ from the ten of the earlier table because the 46-unit ladder dealt the draws again.
+
+The new deck takes 106 s of CPU a sample at tt on average (86 to 119 s over 29 samples with three to four other simulations running, 98.6 s alone for seed 1) against 45 s for the PWL deck, so its 120 samples cost about 212 CPU minutes against 90. Most points fall on the generator's edges (about 280 in the 3 ns after each clk rise and 410 between 78 and 95 ns), so KLU, which takes a fifth off the run, and a step cap of 1 ns, which gave the same seed-1 result as 0.5 and 2 ns, are set in the deck.
+
 comparator_delay, which judges the specification's resolve-time row, is now clocked by clock_gen from the end of a phase 2, so its operating point has p2r holding the summing node and every comparator in reset. It goes straight to gmin stepping and sets the seven SR latches low, and the fallback to a transient operating point is gone from its log. `signoff run signoff/comparator.toml -j 1`: 3.949 ns at ss_cold against 3.999 ns before; `signoff sim signoff/dsm.toml comparator_delay --corner ss_cold -j 1`: 4.004 ns against 4.106 ns.
 
 ### Offset attempts on the mended timing
@@ -501,6 +514,7 @@ With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C 
 | comparator_delay, ss_cold | 65 s | 114 s | clocked by clock_gen (the helper's runs of commit 4c26055) |
 | summer_gain, one corner | 8 s (tt, schematic comparators) | 12 s (tt) | the whole quantizer with its extracted leaves as its load |
 | crossings configuration | new | three quantizer runs, about 40 CPU minutes | rows of our own |
+| quantizer_offset, one sample | 45 s (tt) | 106 s (tt, with three to four other simulations), about 212 CPU minutes for the 120 samples | ten clocks of one transient from clock_gen, KLU, 1 ns step cap |
 
 ### Clean-clone sign-off run of commit ab829a2
 
