@@ -419,6 +419,27 @@ Two more attempts were made on the schematic at the F1 timing (offset deck of co
 
 Attempt 5 meets the row on the schematic at two corners, by 7 % at tt, and it is neither drawn nor extracted, and the drawing moved the present design's offset from 35.5 to 51.0 mV. It is the starting point of the next step, not landed here.
 
+Attempt 5 was then drawn in the compact style (scratch clone of commit e1ad783 with the attempt and the compact drawing's script, not landed). Each input pair is one diffusion strip with shared strips in the order ACCA (signal, four 6u fingers) and BDDB (threshold, four 4.5u fingers), mirrored about the axis with the nets swapped, and the 1u/6u tail stands upright on the axis. The summer loses its hold capacitors. The three leaf configurations (`signoff run signoff/NAME.toml -j 1`) and the PWL offset deck with the extracted leaves:
+
+| Figure | Goal | Attempt 5 drawn |
+|---|---|---|
+| DRC, LVS of comparator, summer, ladder | clean, match | clean, match (29, 42 and 31 devices) |
+| comparator area | below 1200 um2 | 1104.5 um2 |
+| extracted transistors | at most 1.5 times 29 | 42 |
+| resolve time, ss_cold, extracted | at most 1.5 times the schematic's 6.19 ns | 6.48 ns |
+| sp, sn load from the drawn wiring | | 7.98, 8.00 fF |
+| quantizer ramp at tt, 8-unit ends | at most 0.25 LSB | 0.151 LSB, p2r margin 1.455 ns |
+| quantizer_input_offset, 30 seeds | at most 12 mV | 10.60 mV at tt, 8.35 mV at ss_cold |
+| summer_gain | 7/24 = 0.292 for 8-unit ends | 0.1623 at tt, 0.1655 at ss_cold, 0.1751 at ss_hot, 0.1550 at ff_hot |
+
+So the drawn attempt still holds the offset row at tt and ss_cold. A first drawing with sp and sn routed twice as far (11.9 fF of wiring) lowered the summer's gain from 0.168 on the schematic to 0.161 and put the ramp at 0.309 LSB, and 10-unit ends gave 0.324 LSB. The second drawing halved those tracks. Three things keep it out of the product for now:
+
+- Its thresholds are set by the ratio of the two pairs' transconductances as much as by the ladder: 8-unit ends place them right while the summer's static gain asks for about 18. The pairs differ in W/L (24 against 9), so that ratio, and with it the quantizer gain, is expected to move with the inversion level over the corners. ss_hot, ff_hot and the crossings were not run.
+- The p2r margin is 1.455 ns against 1 ns, thin for the slow corners.
+- On the first drawing the PWL offset deck stopped at ss_cold on one sample (time step too small at vcm, 2.42 ns into every trial with a nonzero input), and trap, reltol 1e-3 or a 0.1 ns step cap each carried it through in a scratch copy. The second drawing did not stop there, and the channel was not run with either.
+
+The drawing of the ladder also failed DRC (Metal2 spacing) and LVS (both references shorted to the substrate) with 9-unit ends, 26 units in all. The likely cause, not traced, is that the tap capacitors' row then falls below the resistor row, so its vss vias reach the reference routes. The 19-unit ends of the product draw cleanly (ladder_drawing_odd_ends in signoff/pending).
+
 ### Compact comparator drawing
 
 A first cut of the compact drawing of the present comparator (two device rows mirrored about the axis, 16 common-centroid input fingers of 2u/0.5u at the row ends, the tail as two fingers with its drain on the axis, no dummies, short hand-placed Metal2 tracks, every pair crossing the axis once) was made in a scratch clone of commit 4c26055. `signoff run signoff/comparator.toml -j 1` passed DRC and LVS:
