@@ -393,7 +393,7 @@ Before and after at tt on the same draws, extracted leaves (scratch clones of co
 | PWL phases, 35 ns of tracking | -73.75 | -16.75 | 35.25 | 28.25 | -19.75 | 21.25 | 23.75 | 72.25 | 140.25 | 17.75 |
 | ten clocks of one transient from clock_gen | -71.25 | -16.75 | 32.75 | 29.25 | -18.75 | 18.75 | 23.25 | 69.25 | 136.25 | 18.75 |
 
-No sample moves by more than 4 mV, and the larger moves come with the larger offsets (about 3 % on seeds 8 and 9). Over 30 seeds the new deck reads 46.4 mV at tt (mean -7.4 mV), 43.7 mV at ss_cold, 58.1 mV at ss_hot and 48.1 mV at ff_hot, against 47.8, 44.5, 61.2 and 50.1 mV for the PWL deck on the same draws in the clean-clone run of commit ab829a2 (the three other corners with the committed deck, in a clean clone of commit 8e066ae, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 1`, 1.7 to 2 minutes a sample with five other simulations running; no sample stopped). The PWL deck's ten seeds above differ from the ten of the earlier table because the 46-unit ladder dealt the draws again.
+No sample moves by more than 4 mV, and the larger moves come with the larger offsets (about 3 % on seeds 8 and 9). Over 30 seeds the new deck reads 46.4 mV at tt (mean -7.4 mV), 43.7 mV at ss_cold, 58.1 mV at ss_hot and 48.1 mV at ff_hot, against 47.8, 44.5, 61.2 and 50.1 mV for the PWL deck on the same draws in the clean-clone run of commit ab829a2 (the three other corners with the committed deck, in a clone of the commit before 8e066ae with that commit's deck applied, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 1`, 1.7 to 2 minutes a sample with five other simulations running; no sample stopped). The PWL deck's ten seeds above differ from the ten of the earlier table because the 46-unit ladder dealt the draws again.
 
 The new deck takes 106 s of CPU a sample at tt on average (86 to 119 s over 29 samples with three to four other simulations running, 98.6 s alone for seed 1) against 45 s for the PWL deck, so its 120 samples cost about 212 CPU minutes against 90. Most points fall on the generator's edges (about 280 in the 3 ns after each clk rise and 410 between 78 and 95 ns), so KLU, which takes a fifth off the run, and a step cap of 1 ns, which gave the same seed-1 result as 0.5 and 2 ns, are set in the deck.
 
