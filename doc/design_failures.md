@@ -76,7 +76,7 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 - **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
 - **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 15 units.
 - **Compact comparator stopped the quantizer bench and the channel.** A compact drawing (917 um2, 45 transistors) made the quantizer bench stop with a time step too small at vdd near a strobe edge at its reltol of 1e-3, and the channel's overload deck stop at the start of a strobe at tt and ss_cold, with 1 nF at the supply, with wire loads on the strobe driver's inner nodes, with abstol 1e-10 and with trap integration. The quantizer bench ran through at 1e-4. Cause: not found; the compact comparator regenerates three times faster, and seven of them switch together. Fix: not landed. The drawing stays out until the channel runs through at every corner.
-- **Kickback set the quantizer gain.** With the compact drawing the ramp needed 20-unit ladder ends while the summer's static gain asked for about 18, and with the present drawing the error has the other sign. The comparators that decide early kick the shared summing node in proportion to how many decided each way, which acts as a gain. Fix: none yet. A preamplifier that isolates the latches from the node is the design answer that the plan names, and the ladder cannot serve all three measures with this comparator.
+- **Kickback set the quantizer gain.** With the compact drawing the ramp needed 20-unit ladder ends while the summer's static gain asked for about 18, and with the present drawing the error has the other sign. The comparators that decide early kick the shared summing node in proportion to how many decided each way, which acts as a gain. Fix: none landed. The ladder cannot serve all three measures with this comparator. A preamplifier ahead of each latch, tried on the schematic, brought the summer's static gain within 1.2 % of what the ladder needs.
 - **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.
 
 ## Model

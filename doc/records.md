@@ -440,6 +440,21 @@ So the drawn attempt still holds the offset row at tt and ss_cold. A first drawi
 
 The drawing of the ladder also failed DRC (Metal2 spacing) and LVS (both references shorted to the substrate) with 9-unit ends, 26 units in all. The likely cause, not traced, is that the tap capacitors' row then falls below the resistor row, so its vss vias reach the reference routes. The 19-unit ends of the product draw cleanly (ladder_drawing_odd_ends in signoff/pending).
 
+6. A static preamplifier ahead of the latch, the plan's third way, on the schematic (scratch clone of commit e1ad783, a configuration without the three layout keys, not landed). Two NMOS pairs of 20u/1u, one for sp and sn and one for tp and tn, each on its own rppd tail of about 78 kohm, share rppd loads of about 99 kohm, so the load drop is a fixed ratio of the tail voltage and no bias port is needed. Its gain alone is 4.5 at tt, 5.1 at ss_cold, 3.6 at ss_hot and 4.1 at ff_hot, at 10.2 uA a comparator. The StrongARM behind it keeps one input pair of 16u/0.5u and the rest of the present latch. The summer doubles (Cu 500 fF, C1 1 pF, C2 250 fF, 1.75 pF of MIM a side against 1.375 pF) and loses its hold capacitors, and the ladder ends become 14 units. At tt unless named:
+
+| Figure | Goal | Preamplifier attempt |
+|---|---|---|
+| quantizer_input_offset, 30 seeds | at most 12 mV | 11.43 mV at tt, 11.02 mV at ss_cold |
+| comparator_offset, 30 seeds, 1.08 V | at most 10 mV | 2.23 mV |
+| resolve time at ss_cold | at most 10 ns | 1.02 ns |
+| quantizer ramp, 14-unit ends, reltol 1e-4 | at most 0.25 LSB | 0.056 LSB, -1.13 % spread, p2r margin 8.58 ns |
+| summer_gain | 7/36 = 0.1944 for 14-unit ends | 0.1920 |
+| seven comparators | about 100 uW more at most | 86 uW more (13.48 uW each against 1.19) |
+
+Here the summer's static gain predicts the ladder count within 1.2 %, where the present comparator is 3 to 10 % off depending on its drawing: the preamplifier keeps the latches' kickback off the summing node, so the quantizer gain no longer rests on the decisions of the other comparators. With 15-unit ends the ramp read -5.5 % and 0.166 LSB, and 14 units mend it. A first version with a 4u latch pair and 15-unit ends read 10.19 mV at tt, and with 14-unit ends 11.81 mV at tt and 11.30 mV at ss_cold on a new deal of draws; the 16u pair moved the same seeds by 0.1 to 0.9 mV. The preamplifier alone reads 1.74 mV (DC, 200 seeds), which predicts about 9.1 mV at the input, so about 1.4 mV of the comparator's figure comes from the latch side by a path not yet found. ota1 and ota2 driving the larger summer still met their phase margins at tt and ff_hot (ota1 63.1 deg at ff_hot, the lowest).
+
+It meets the row on the schematic at tt and ss_cold by 5 to 8 %, with no drawing yet, and the drawing has moved every comparator before. The committed quantizer bench at its reltol of 1e-3 stops with it too, at the clock generator's strobe-end edge (at 0.716 us with the first versions and 15.56 of 16.09 us with the last), while at 1e-4 it ran through. ss_hot, ff_hot, the crossings, the channel, the model and overload were not run with it.
+
 ### Compact comparator drawing
 
 A first cut of the compact drawing of the present comparator (two device rows mirrored about the axis, 16 common-centroid input fingers of 2u/0.5u at the row ends, the tail as two fingers with its drain on the axis, no dummies, short hand-placed Metal2 tracks, every pair crossing the axis once) was made in a scratch clone of commit 4c26055. `signoff run signoff/comparator.toml -j 1` passed DRC and LVS:
