@@ -550,7 +550,7 @@ With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C 
 | comparator_delay, ss_cold | 65 s | 114 s | clocked by clock_gen (the helper's runs of commit 4c26055) |
 | summer_gain, one corner | 8 s (tt, schematic comparators) | 12 s (tt) | the whole quantizer with its extracted leaves as its load |
 | crossings configuration | new | three quantizer runs, about 40 CPU minutes | rows of our own |
-| quantizer_offset, one sample | 45 s (tt) | 106 s (tt, with three to four other simulations), about 212 CPU minutes for the 120 samples | ten clocks of one transient from clock_gen, KLU, 1 ns step cap |
+| quantizer_offset, one sample | 45 s (tt) | 106 s (tt, with three to four other simulations); 133 s on average in the sign-off run of commit ecadbd0, 265 minutes for the 120 samples | ten clocks of one transient from clock_gen, KLU, 1 ns step cap |
 
 ### Clean-clone sign-off run of commit ab829a2
 
@@ -562,3 +562,9 @@ With the refit, the model bench (`signoff sim signoff/dsm.toml model --corner C 
 Everything else matched the runs above: pytest 93 passed and 1 expected failure, lock PASS, 25 of 27 spec items of the modulator, dc_error 0.1116 %FS, power 349.14 uW, comparator_resolve_time 4.006 ns, model_sndr 69.66 dB at worst (ff_hot), model_agreement 0.1116 %FS, quantizer_threshold_error 0.151 LSB at worst, quantizer_reset_margin 5.89 ns, clock_nonoverlap 1.644 ns, dwa_sel_late_moves 0 at every corner, and the DWA flow's figures as before. All three planted faults were caught, the Cs2 fault included, now that model_sndr passes without it. quantizer_input_offset read 47.8, 44.5, 61.2 and 50.1 mV at tt, ss_cold, ss_hot and ff_hot (listed open). The comparator, ladder and summer configurations passed. No whole clean-clone run of the commit with these two changes (780ea67) was made in this revision. Its crossings configuration alone on a clean clone (`signoff run signoff/crossings.toml -j 3`, nothing else running) passed in 631 s, with quantizer_threshold_error 0.111 LSB at all three crossings.
 
 The clock generator and its phase loads, the same fourteen lines in the quantizer, quantizer_thresholds and comparator_delay decks, now come from one include (bench/clock_phases.inc, commit e059bb9), expanded where the lines stood. Rerun on a clean clone of that commit, each printed the figures of the run of commit ab829a2 to the digit: comparator_delay 4.0062 ns at ss_cold and 3.9477 ns in the comparator configuration, quantizer 0.111159 LSB and 7.19 ns at tt, and the model bench, whose thresholds come from quantizer_thresholds, 70.507927 dB at tt.
+
+### Clean-clone sign-off run of commit ecadbd0
+
+`bash .ci/run` on a clean clone (empty HOME, CI=true, nothing else on the machine) took 6048 s (100.8 min) and ended with exit 0: pytest 93 passed and 1 expected failure, the lock passed, the modulator's spec stage (4929 s) was open only on comparator_offset_sigma and quantizer_input_offset, both in signoff/pending, and all three planted faults were caught (1096 s). The comparator, ladder, summer and crossings configurations passed. Every figure other than quantizer_input_offset is that of the run of commit ab829a2 to the printed digit (comparator_offset_sigma 11.615 mV at ff_hot, dc_error 0.1116 %FS, power 349.14 uW, model_sndr 69.66 dB at worst, quantizer_threshold_error 0.151 LSB). quantizer_input_offset, now from the deck at the channel's timing, read 46.4, 43.7, 58.1 and 48.1 mV at tt, ss_cold, ss_hot and ff_hot, the figures of the scratch runs in section Offset bench at the channel's timing (F4).
+
+The new offset deck set the run's length. Its 120 samples took 112 to 224 s each (133 s on average, 265 minutes in all, read from the samples' file times) and ran from minute 38 to minute 83 beside the channel, against about 90 CPU minutes for the PWL deck, so the spec stage took 82 minutes against 61. The crossings configuration, whose three quantizer runs start at low priority beside the modulator's runs, took 5647 s, with its last run starting at minute 78. The whole run is 0.8 minutes over the 100 minutes that the quantizer redesign asks and 19 minutes inside CI's limit.
