@@ -152,7 +152,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves, before the strobe moved inside the summer reset and the ladder ends became 19 units; they were not regenerated from the run of commit ab829a2. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
+The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves, before the strobe moved inside the summer reset, the ladder ends became 19 units and the offset deck moved to the channel's timing; they were not regenerated from the runs of commits ab829a2 and ecadbd0. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
