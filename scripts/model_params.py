@@ -6,6 +6,7 @@ cells (the quantizer leaves extracted), and every deck runs in $SIGNOFF_DIR.
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -91,13 +92,9 @@ def amplifiers(header, netlist, folder):
     return params
 
 
-def quantizer(header, netlist, folder, xcm1, xcm2, mismatch_seed=None):
+def quantizer(header, netlist, folder, xcm1, xcm2):
     params = {"xcm1": f"{xcm1:.6f}", "xcm2": f"{xcm2:.6f}"}
-    if mismatch_seed is not None:
-        # Offsets of 64 mV sigma at the input need +-200 mV; seven runs leave 3.1 mV (0.03 LSB).
-        params.update({"win": "200m", "ntrial": "7"})
-    deck = spice_deck.compose(ROOT / "bench/quantizer_thresholds.sp", header, netlist, params=params,
-                              mismatch=mismatch_seed is not None, seed=mismatch_seed)
+    deck = spice_deck.compose(ROOT / "bench/quantizer_thresholds.sp", header, netlist, params=params)
     found = spice_deck.run(deck, folder, "quantizer_thresholds", minutes=30)
     names = [f"threshold_{k}" for k in range(1, 8)] + ["alpha_u", "alpha_x1", "alpha_x2", "unbracketed"]
     values = dict(zip(names, spice_deck.need(found, names, "quantizer_thresholds")))
@@ -120,13 +117,31 @@ def unit_sigma(unit_side_um=13.75):
     return 0.01 / math.sqrt(unit_side_um * unit_side_um)
 
 
-def extract(header, netlist, folder, mismatch_seed=None):
+def corner_offset_sigma(entries, corner):
+    """The offset sigma in volts that entries of the form CORNER=MV give for this corner."""
+    sigmas = {}
+    for entry in entries:
+        name, equals, value = entry.partition("=")
+        try:
+            millivolts = float(value)
+        except ValueError:
+            millivolts = math.nan
+        if not equals or not name or not millivolts >= 0:
+            raise spice_deck.SimulationError(f"offset sigma entry {entry!r} is not CORNER=MV with MV >= 0")
+        if name in sigmas:
+            raise spice_deck.SimulationError(f"offset sigma of corner {name} is given twice")
+        sigmas[name] = millivolts * 1e-3
+    if corner not in sigmas:
+        raise spice_deck.SimulationError(f"no offset sigma for corner {corner}")
+    return sigmas[corner]
+
+
+def extract(header, netlist, folder, offset_sigma_v=0.0):
     params = {"temp_c": corner_temperature(header), "vref_v": 0.4, "unit_sigma": unit_sigma(),
-              "settle1_s": SETTLE1, "settle2_s": SETTLE2, "offset_sigma_v": 0.0}
+              "settle1_s": SETTLE1, "settle2_s": SETTLE2, "offset_sigma_v": offset_sigma_v}
     params.update(capacitors(netlist, header))
     params.update(amplifiers(header, netlist, folder))
-    params.update(quantizer(header, netlist, folder, params["ota1_output_cm_v"], params["ota2_output_cm_v"],
-                            mismatch_seed))
+    params.update(quantizer(header, netlist, folder, params["ota1_output_cm_v"], params["ota2_output_cm_v"]))
     return params
 
 
@@ -138,11 +153,13 @@ def write(params, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="parameter file to write")
-    parser.add_argument("--mismatch-seed", type=int, help="draw the comparators' mismatch once, with this seed")
+    parser.add_argument("--offset-sigma-mv", nargs="+", required=True, metavar="CORNER=MV",
+                        help="comparator offset sigma at the input for each corner, drawn anew by every model seed")
     args = parser.parse_args()
     header, netlist, folder = spice_deck.environment_files()
     try:
-        params = extract(header, netlist, folder, args.mismatch_seed)
+        sigma = corner_offset_sigma(args.offset_sigma_mv, os.environ.get("SIGNOFF_CORNER", ""))
+        params = extract(header, netlist, folder, sigma)
     except spice_deck.SimulationError as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

@@ -124,3 +124,24 @@ def test_failed_ngspice_run_raises(tmp_path):
     deck = "broken deck\nv1 1 0 1\nr1 1 0 nosuchvalue\n.op\n.end\n"
     with pytest.raises(spice_deck.SimulationError, match="ngspice failed"):
         spice_deck.run(deck, tmp_path, "broken", minutes=1)
+
+
+# OFFSET SIGMA
+
+def test_offset_sigma_is_the_corners_own_in_volts():
+    entries = ["tt=46.4", "ss_cold=43.7", "ss_hot=58.1"]
+    assert model_params.corner_offset_sigma(entries, "ss_hot") == pytest.approx(0.0581)
+    assert model_params.corner_offset_sigma(entries, "tt") == pytest.approx(0.0464)
+
+
+@pytest.mark.parametrize("entries, message", [
+    (["tt=46.4"], "no offset sigma for corner ff_hot"),
+    (["tt=46.4", "ff_hot"], "not CORNER=MV"),
+    (["ff_hot=4x"], "not CORNER=MV"),
+    (["ff_hot=-1"], "not CORNER=MV"),
+    (["ff_hot=nan"], "not CORNER=MV"),
+    (["ff_hot=48.1", "ff_hot=50"], "given twice"),
+])
+def test_missing_or_garbled_offset_sigma_fails(entries, message):
+    with pytest.raises(spice_deck.SimulationError, match=message):
+        model_params.corner_offset_sigma(entries, "ff_hot")
