@@ -139,3 +139,21 @@ One reader went through the landed netlists, benches, records and layout picture
      - margin of model_sndr
      - The DWA now runs in the channel through d_cosim and in the model, and the datasheet's budget has the line with and without it, beside the model's figure with each impairment alone.
      - model_sndr; tests/test_model.py; datasheet, section Noise and power budgets
+
+Review of the first quantizer redesign
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - G1
+     - model_sndr stood on one comparator draw (seed 11); drawn anew per seed, the worst of eight reads 66.04 dB at ss_hot.
+     - main row not shown met
+     - Offsets drawn per seed at the corner's sigma; row listed open.
+     - model_sndr

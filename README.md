@@ -36,8 +36,8 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
 | dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
 | power | <= 700 uW | 349.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 69.66 dB (70.51 at tt, 71.28 at ss_cold, 69.72 at ss_hot), worst of eight seeds | ff_hot | model |
-| model_sndr_stretch | >= 72 dB | 69.66 dB, printed as a stretch row | ff_hot | model |
+| model_sndr | >= 68 dB | 66.04 dB (67.46 at tt, 68.27 at ss_cold, 67.11 at ff_hot), worst of eight seeds that each draw the seven comparator offsets anew, missed (open); from the model bench's own run on commit ad63d14 | ss_hot | model |
+| model_sndr_stretch | >= 72 dB | 66.04 dB, printed as a stretch row (same run) | ss_hot | model |
 | model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
 | dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
@@ -54,7 +54,7 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | summer_gain (own, summer configuration) | 0.1446 to 0.1598 | 0.1469 (0.1522 at most) | ff_hot | extracted summer, comparators and ladder |
 | quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | not measured in that run, two of three runs starved at low priority (0.111 to 0.166 LSB at the five crossings in a run of commit 8e5cdf5) | three crossings | extracted |
 
-DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and, now that model_sndr is met without it, the Cs2 fault). The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and the Cs2 fault). The Cs2 fault is open again, because model_sndr now misses without it once the model draws the comparators per seed. The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Use
 

@@ -102,7 +102,7 @@ Unit k is selected when it lies fewer than c places after the pointer, counted m
 
 model/dsm_model.sv is the loop of the Loop section with the impairments that the transistor runs show. Each integrator leaks through its amplifier's finite gain and settles in the time its phase allows, from its loop crossover and its slew rate. The quantizer compares u + k1 x1 + k2 x2 against seven thresholds. The DAC units carry their capacitor errors and are chosen by the DWA RTL itself, or by q when sel is tied to it. kT/C noise at the corner's temperature and ota1's noise are seeded sequences, because the transistor runs are noiseless.
 
-The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. That run draws the kit's mismatch once, with a fixed seed, so each threshold carries its comparator's offset. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds of noise and unit mismatch and reports the worst SNDR. The channel bench runs the same block runs without the mismatch draw, and the model on the channel's DC input, to report model_gap_pct.
+The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer on nominal devices, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds and reports the worst SNDR. Each seed draws the seven comparator offsets anew, besides kT/C noise, ota1 noise and unit mismatch, so model_sndr is judged over eight draws of the comparators. The offsets are Gaussian with the sigma of quantizer_input_offset at the corner (46.4 mV at tt, 43.7 at ss_cold, 58.1 at ss_hot and 48.1 at ff_hot, 30 seeds each, extracted leaves), which the bench's command carries because a transistor bisection of every draw would take about an hour a corner. The channel bench runs the same block runs with no offsets, as the channel has none, and the model on the channel's DC input, to report model_gap_pct.
 
 ## Results
 
@@ -124,8 +124,8 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
 | dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
 | power | <= 700 uW | 349.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 69.66 dB (70.51 at tt, 71.28 at ss_cold, 69.72 at ss_hot), worst of eight seeds | ff_hot | model |
-| model_sndr_stretch | >= 72 dB | 69.66 dB, printed as a stretch row | ff_hot | model |
+| model_sndr | >= 68 dB | 66.04 dB (67.46 at tt, 68.27 at ss_cold, 67.11 at ff_hot), worst of eight seeds that each draw the seven comparator offsets anew, missed (open); from the model bench's own run on commit ad63d14 | ss_hot | model |
+| model_sndr_stretch | >= 72 dB | 66.04 dB, printed as a stretch row (same run) | ss_hot | model |
 | model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
 | dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
@@ -142,7 +142,7 @@ Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, 
 | summer_gain (own, summer configuration) | 0.1446 to 0.1598 | 0.1469 (0.1522 at most) | ff_hot | extracted summer, comparators and ladder |
 | quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | not measured in that run, two of three runs starved at low priority (0.111 to 0.166 LSB at the five crossings in a run of commit 8e5cdf5) | three crossings | extracted |
 
-DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and, now that model_sndr is met without it, the Cs2 fault). The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and the Cs2 fault). The Cs2 fault is open again, because model_sndr now misses without it once the model draws the comparators per seed. The figures of the corner crossings, the overload and the loop fit are in the Records note.
 
 ## Loop coefficients and overload
 
@@ -164,7 +164,7 @@ The channel at tt with the DWA in the loop, for a DC input at half of full scale
 
 ![Model output spectrum at ss_hot](img/model_spectrum.png)
 
-The model's output for the half-scale tone at ss_hot, then the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB, run of commit 3bb1959; the run of commit ab829a2 reads 69.72 dB there and 69.66 dB at ff_hot). At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
+The model's output for the half-scale tone at ss_hot, then the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB, run of commit 3bb1959; the run of commit ab829a2 reads 69.72 dB there and 69.66 dB at ff_hot). Both runs drew the comparators once for all eight seeds, before the bench drew them per seed. At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
 
 ![Quantizer offset distribution](img/quantizer_offset.png)
 
@@ -189,7 +189,7 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 | total, with the DWA | | 2.98e-9 | 54.6 |
 | DAC unit mismatch, sel tied to q (not used) | the same, 74.18 dB | 2.1e-10 | 14.3 |
 
-That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt, 45.2 mV at ss_cold and 55.0 mV at ff_hot. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the spread over draws is left to the real-number model. The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt, 45.2 mV at ss_cold and 55.0 mV at ff_hot. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower. The model bench draws them anew for each of its eight seeds and judges the worst, 66.04 dB at ss_hot (Records, section Model over comparator draws). The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
 With the DWA the unit mismatch costs 0.04 dB of the prediction, and with sel tied to q it would cost 0.3 dB. The real-number model gives the same picture at tt with the parameters of its bench run (Records, section Model): each impairment on alone, the worst of eight seeds reads 76.2 dB for finite gain, 75.5 dB for settling, 74.3 dB for unit mismatch with the DWA (73.2 dB with sel tied to q), 72.5 dB for kT/C noise, 72.1 dB for ota1 noise and 68.9 dB for the drawn thresholds, and all together 66.8 dB. With ideal thresholds the rest leaves 71.4 dB, so the quantizer's offset is where model_sndr is lost.
 
@@ -197,4 +197,4 @@ Power at 1.2 V, typical, 27 C is in the results above. It counts every bench sou
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 10.4 CPU minutes a corner, 7.3 to 8.0 of them in the threshold bisection. The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 7.8 CPU minutes a corner, most of it in the threshold bisection (run of commit ad63d14). The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.

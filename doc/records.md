@@ -259,7 +259,7 @@ The q nodes now drive only the adc_bridge, which draws no current, where they us
 
 ## Model
 
-The real-number model (model/dsm_model.sv, run in Icarus by scripts/run_model.py) takes its parameters from block runs at the corner, made by scripts/model_params.py inside the model bench on the sign-off netlist: ota1_loop and ota2_loop give each amplifier's DC gain, loop crossover in the integration phase and output common mode, ota1_noise its input noise, and bench/quantizer_thresholds.sp the summer's three gains and the seven thresholds, bisected through the summer loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode. The capacitor values are read from the netlist. The comparator offsets come from one fixed draw of the kit's mismatch sections (seed 11) in that threshold run, so each threshold carries its own offset; this was chosen over per-device sensitivities because one bisection of all seven comparators fits the time. The slew rates are estimated from each amplifier's measured current and the plan's loads, not from a step (model_slew in signoff/pending). The model then runs eight seeds of kT/C noise, ota1 noise and unit-capacitor mismatch with the DWA in the loop and prints the worst SNDR.
+The real-number model (model/dsm_model.sv, run in Icarus by scripts/run_model.py) takes its parameters from block runs at the corner, made by scripts/model_params.py inside the model bench on the sign-off netlist: ota1_loop and ota2_loop give each amplifier's DC gain, loop crossover in the integration phase and output common mode, ota1_noise its input noise, and bench/quantizer_thresholds.sp the summer's three gains and the seven thresholds, bisected through the summer loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode. The capacitor values are read from the netlist. Until commit ad63d14 the comparator offsets came from one fixed draw of the kit's mismatch sections (seed 11) in that threshold run, so each threshold carried its own offset; the bench now draws them anew for every seed (section Model over comparator draws). The slew rates are estimated from each amplifier's measured current and the plan's loads, not from a step (model_slew in signoff/pending). The model then runs eight seeds of kT/C noise, ota1 noise and unit-capacitor mismatch with the DWA in the loop and prints the worst SNDR.
 
 The model bench at tt (`signoff sim signoff/dsm.toml model --corner tt -j 1`, scratch copy of this revision, extracted leaves) took 9.9 minutes on one thread, 8 of them in the threshold bisection. It read DC gains of 66.0 and 65.8 dB, loop crossovers of 37.9 and 19.1 MHz, output common modes of 0.607 and 0.610 V, 21.1 uV of ota1 noise, alpha_u = 0.1494, k1 = 1.991, k2 = 0.504, and thresholds of -0.366, -0.227, -0.128, 0.073, 0.169, 0.252 and 0.354 V against -0.343 to 0.343 V. The same run without mismatch (6 bisection runs over +-40 mV) placed them at -0.347, -0.232, -0.119, -0.006, 0.107, 0.222 and 0.338 V, so the drawn offsets of the seven comparators were -19.1, 4.7, -9.7, 79.0, 61.6, 30.3 and 15.3 mV, 40.8 mV rms against the 51.0 mV sigma of the 30-seed quantizer_offset run at tt. Seven draws place a sigma only within about 27 %, so the two agree; the other corners' comparison follows from the sign-off run.
 
@@ -568,3 +568,18 @@ The clock generator and its phase loads, the same fourteen lines in the quantize
 `bash .ci/run` on a clean clone (empty HOME, CI=true, nothing else on the machine) took 6048 s (100.8 min) and ended with exit 0: pytest 93 passed and 1 expected failure, the lock passed, the modulator's spec stage (4929 s) was open only on comparator_offset_sigma and quantizer_input_offset, both in signoff/pending, and all three planted faults were caught (1096 s). The comparator, ladder, summer and crossings configurations passed. Every figure other than quantizer_input_offset is that of the run of commit ab829a2 to the printed digit (comparator_offset_sigma 11.615 mV at ff_hot, dc_error 0.1116 %FS, power 349.14 uW, model_sndr 69.66 dB at worst, quantizer_threshold_error 0.151 LSB). quantizer_input_offset, now from the deck at the channel's timing, read 46.4, 43.7, 58.1 and 48.1 mV at tt, ss_cold, ss_hot and ff_hot, the figures of the scratch runs in section Offset bench at the channel's timing (F4).
 
 The new offset deck set the run's length. Its 120 samples took 112 to 224 s each (133 s on average, 265 minutes in all, read from the samples' file times) and ran from minute 38 to minute 83 beside the channel, against about 90 CPU minutes for the PWL deck, so the spec stage took 82 minutes against 61. The crossings configuration, whose three quantizer runs start at low priority beside the modulator's runs, took 5647 s, with its last run starting at minute 78. The whole run is 0.8 minutes over the 100 minutes that the quantizer redesign asks and 19 minutes inside CI's limit.
+
+## Model over comparator draws
+
+The model bench used to bisect the seven thresholds once with the kit's mismatch sections at seed 11, so its eight seeds drew noise and unit mismatch around one draw of the comparators, and model_sndr (69.66 dB at worst in the run of commit ab829a2) stood on that draw. From commit ad63d14 the bench bisects the thresholds on nominal devices (six trials over +-40 mV, 1.25 mV resolution) and every seed of the model draws the seven comparator offsets anew, from a Gaussian whose sigma is the corner's 30-seed quantizer_input_offset: 46.4 mV at tt, 43.7 at ss_cold, 58.1 at ss_hot and 48.1 at ff_hot (the offset deck at the channel's timing, extracted leaves, section Offset bench at the channel's timing (F4), and the same figures in the clean-clone run of commit ecadbd0). A bisection of every draw on transistors would cost about an hour a corner, so the sigma is typed into the bench's command and must be measured again whenever the quantizer leaves change (model_offset_sigma_source in signoff/pending).
+
+`signoff sim signoff/dsm.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4` on the tree of commit ad63d14, extracted leaves, SNDR of each seed:
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | Worst |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 67.46 | 68.34 | 71.10 | 68.61 | 71.31 | 68.47 | 68.41 | 67.54 | 67.46 dB |
+| ss_cold | 68.60 | 68.78 | 70.94 | 69.91 | 71.24 | 68.63 | 68.40 | 68.27 | 68.27 dB |
+| ss_hot | 66.04 | 67.18 | 69.31 | 68.52 | 69.26 | 66.68 | 66.80 | 66.48 | 66.04 dB |
+| ff_hot | 68.04 | 68.22 | 70.84 | 69.92 | 70.82 | 68.04 | 67.75 | 67.11 | 67.11 dB |
+
+model_sndr is missed at tt, ss_hot and ff_hot, so the row, and with it the Cs2 fault, is listed open. Seeds 3 and 5 draw small offsets and read about 71 dB at every corner, close to the 70.9 to 71.4 dB that the other impairments leave with ideal thresholds (section Model and section Offset attempts on the mended timing). The nominal thresholds lie within 11 mV of their ideal places (threshold4 at -4.4 to -5.6 mV), and the summer gains read alpha_u 0.1469 to 0.1519, as in the summer configuration. Each corner took about 7.8 CPU minutes (467 s at tt, printed as model_cpu_s), 5.5 minutes of wall time of it in the threshold bisection with the cores shared by two other workers, against about 10.2 CPU minutes with the seed-11 draw of seven trials over +-200 mV.
