@@ -3,7 +3,8 @@ ladder tap error against the ideal unit ratio
 
 * Units in each end resistor and in the core string that design/ladder.sp must have: the ratio this bench
 * expects. LVS ties the drawn ladder to design/ladder.sp, and layout/flash.py counts its units from there.
-.param end_units=19 core_units=8
+* The core is eight equal segments between t0 and t8, so a segment is core_units/8 units.
+.param end_units=35 core_units=24
 
 * REFERENCES
 vqp vqps 0 0.8
@@ -21,11 +22,12 @@ save i(vqp) v(vqrefp) v(vqrefn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 run
 let units = 2*end_units + core_units
 let span = v(vqrefp) - v(vqrefn)
-let segment = span/units
+let unit = span/units
+let segment = unit*core_units/8
 let worst = 0
 let k = 1
-while k < core_units
-  let ideal = v(vqrefn) + (end_units + k)*segment
+while k < 8
+  let ideal = v(vqrefn) + (end_units + k*core_units/8)*unit
   let tap = v(t1)
   if k = 2
     let tap = v(t2)

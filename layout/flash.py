@@ -122,9 +122,8 @@ class Sheet:
 
 # LADDER
 
-def ladder_units():
-    """Units from vqrefn to t0, t0 to t8 and t8 to vqrefp, counted along the string of design/ladder.sp,
-    so the end resistors are drawn from the schematic's count and not from a second copy of it."""
+def ladder_string():
+    """Nodes of the rppd string of design/ladder.sp in order from vqrefn to vqrefp."""
     following = {}
     inside = False
     with open(os.path.join(ROOT, "design", "ladder.sp")) as netlist:
@@ -136,22 +135,29 @@ def ladder_units():
                 inside = False
             elif inside and words and words[0].lower().startswith("x") and "rppd" in words:
                 following[words[1]] = words[2]
-    units, node = [], "vqrefn"
-    for stop in ("t0", "t8", "vqrefp"):
-        count = 0
-        while node != stop:
-            if node not in following:
-                raise SystemExit(f"design/ladder.sp: the rppd string breaks at {node} before {stop}")
-            node = following[node]
-            count += 1
-        units.append(count)
-    return units
+    string = ["vqrefn"]
+    while string[-1] != "vqrefp":
+        if string[-1] not in following or len(string) > len(following):
+            raise SystemExit(f"design/ladder.sp: the rppd string breaks at {string[-1]} before vqrefp")
+        string.append(following[string[-1]])
+    return string
+
+
+def ladder_units():
+    """Units from vqrefn to t0, t0 to t8 and t8 to vqrefp, counted along the string of design/ladder.sp,
+    so the end resistors are drawn from the schematic's count and not from a second copy of it."""
+    string = ladder_string()
+    for node in ("t0", "t8"):
+        if node not in string:
+            raise SystemExit(f"design/ladder.sp: {node} is not on the rppd string")
+    lower, upper = string.index("t0"), string.index("t8")
+    return [lower, upper - lower, len(string) - 1 - upper]
 
 
 def draw_ladder():
     unit_width = 1.0
     unit_length = 10.0
-    lower_units, core_units, upper_units = ladder_units()   # core 8 units, taps t1 to t7
+    lower_units, core_units, upper_units = ladder_units()   # core 24 units, a tap every three
     end_dummies = 2
     pitch = 2.0
     decoupling = 11.5          # MIM side of each tap capacitor
@@ -182,31 +188,43 @@ def draw_ladder():
     last = end_dummies + len(chain) - 1
     nodes[0] = (left(first) + 0.5, bottom)
     nodes[len(chain)] = (left(last) + 0.5, bottom if (len(chain) - 1) % 2 == 1 else top)
-    taps = {k: nodes[lower_units + k] for k in range(1, core_units)}
+
+    # Taps sit where the schematic puts t1 to t7 on the string. With segments of an even
+    # number of units every tap lands on the same edge of the row.
+    string = ladder_string()
+    taps = {k: nodes[string.index(f"t{k}")] for k in range(1, 8)}
 
     # CAPACITOR ROWS
-    # Odd taps sit on the bottom edge of the row and even ones on the top, so the
-    # capacitors split into a row of four below and a row of three above.
-    centre = taps[core_units // 2][0]
+    # The capacitors of the taps on each edge form one row beyond that edge, centred on the taps.
+    # A row is wider than its taps. Its Metal3 runs take one track for each pair of taps, counted
+    # out from the middle of the row, to keep them from overlapping.
+    tap_xs = [x for x, _ in taps.values()]
+    centre = (min(tap_xs) + max(tap_xs)) / 2
     plate = decoupling + 1.2
     cap_pitch = plate + 0.8
     land_gap = 2.5
-    below = [k for k in taps if taps[k][1] < 0]
-    above = [k for k in taps if taps[k][1] > 0]
-    landings = {}
-    for group, side in ((below, -1), (above, 1)):
-        offsets = [(i - (len(group) - 1) / 2) * cap_pitch for i in range(len(group))]
-        land_y = (top if side > 0 else bottom) + side * land_gap
-        near = land_y + side * 1.03          # plate edge nearest the row
-        for k, offset in zip(group, offsets):
-            cap_x = centre + offset
-            mim_y = near + 0.6 if side > 0 else near - 0.6 - decoupling
+    track_pitch = 1.0
+    bare = 2.0                 # row edge to the ring where no capacitors stand
+    groups = {-1: sorted(k for k in taps if taps[k][1] < 0), 1: sorted(k for k in taps if taps[k][1] > 0)}
+    groups = {side: group for side, group in groups.items() if group}
+    landings, spans = {}, {}
+    margins = {-1: bare, 1: bare}
+    for side, group in groups.items():
+        edge = top if side > 0 else bottom
+        middle = (len(group) - 1) / 2
+        tracks = int(middle) + 1
+        near = edge + side * (land_gap + (tracks - 1) * track_pitch + 1.03)   # plate edge nearest the row
+        mim_y = near + 0.6 if side > 0 else near - 0.6 - decoupling
+        for i, k in enumerate(group):
+            cap_x = centre + (i - middle) * cap_pitch
             sheet.place("cmim", cap_x - decoupling / 2, mim_y, w=f"{decoupling}u", l=f"{decoupling}u")
             # Land as near the tap as the plate allows, so no two M3 runs overlap.
             reach = decoupling / 2 - 1.25
             land_x = cap_x + max(-reach, min(reach, taps[k][0] - cap_x))
+            land_y = edge + side * (land_gap + int(abs(i - middle)) * track_pitch)
             landings[k] = (land_x, land_y, mim_y)
-    cap_span = ((len(below) - 1) / 2 * cap_pitch + plate / 2)
+        spans[side] = middle * cap_pitch + plate / 2
+        margins[side] = abs(near - edge) + plate + 2.0
 
     # TAP ROUTES
     for k, (tap_x, tap_y) in taps.items():
@@ -221,10 +239,12 @@ def draw_ladder():
         sheet.label(METAL1, f"t{k}", tap_x, tap_y)
 
     # SUBSTRATE RING AND DUMMIES
-    low = bottom - land_gap - 1.03 - 1.2 - decoupling - 2.0
-    high = top + land_gap + 1.03 + 1.2 + decoupling + 2.0
-    ring_left = -3.0
-    ring_right = count * pitch
+    low = bottom - margins[-1]
+    high = top + margins[1]
+    # A capacitor row can be wider than the string, so the ring takes whichever is wider.
+    extent = max(spans.values()) + 2.0
+    ring_left = min(-3.0, (centre - extent) // 1.0)
+    ring_right = max(count * pitch, -((-centre - extent) // 1.0))
     for y in (low - 1.0, high):
         sheet.place("ptap1", ring_left, y, w=f"{ring_right + 1.0 - ring_left:.2f}u", l="1u")
     sheet.rect(METAL1, ring_left + 0.03, low - 0.97, ring_left + 0.97, high + 0.97)
@@ -235,48 +255,90 @@ def draw_ladder():
     sheet.label(METAL1, "vss", ring_left + 0.5, 0.5 * (low + high))
 
     # CAPACITOR BOTTOM PLATES TO VSS
-    for ring_y, outer, plate_y in ((low - 0.5, low - 0.9, low + 2.3), (high + 0.5, high + 0.9, high - 2.3)):
-        sheet.rect(METAL5, centre - cap_span, outer, centre + cap_span, plate_y)
-        vias = int((2 * cap_span - 1.0) // 1.0)
+    for side in groups:
+        ring_y, outer, plate_y = (low - 0.5, low - 0.9, low + 2.3) if side < 0 else (high + 0.5, high + 0.9, high - 2.3)
+        span = spans[side]
+        sheet.rect(METAL5, centre - span, outer, centre + span, plate_y)
+        vias = int((2 * span - 1.0) // 1.0)
         for i in range(vias):
-            sheet.via(0, 4, centre - cap_span + 1.0 + i * 1.0, ring_y)
+            sheet.via(0, 4, centre - span + 1.0 + i * 1.0, ring_y)
 
     # REFERENCE PORTS
-    for node, name in ((0, "vqrefn"), (len(chain), "vqrefp")):
+    # The references leave sideways along the row. Run down to the cell edge, they crossed the vss strap
+    # under a capacitor row wider than the string and shorted to it (9-unit ends).
+    for node, name, edge in ((0, "vqrefn", ring_left + 0.2), (len(chain), "vqrefp", ring_right + 0.8)):
         x, y = nodes[node]
-        edge = low - 1.5 if y < 0 else high + 1.5
         sheet.via(0, 1, x, y)
-        sheet.line(METAL2, x, y, x, edge, 0.4)
-        sheet.label(METAL2, name, x, edge)
+        sheet.line(METAL2, x, y, edge, y, 0.4)
+        sheet.label(METAL2, name, edge, y)
     return sheet
 
 
 # SUMMER
 
+def centroid_half(units):
+    """Rows of one side's half of the summer array, top row first, with D for a spare cell.
+
+    Each cell is paired with its image under a half turn about the centre of the half, and every
+    pair, or the centre cell of an odd half, goes to one capacitor, so each capacitor has its
+    centroid at that centre. Spare pairs take the corners next to the ring, and the other pairs are
+    dealt along the rows in proportion to the counts, which spreads every capacitor over the half.
+    """
+    total = sum(units.values())
+
+    def odd(cells):
+        return [name for name, count in dict(units, D=cells - total).items() if count % 2]
+
+    # Few spare cells, then a core near square once both halves are stacked. An odd count
+    # needs the centre cell, which only a half with an odd number of cells has.
+    shapes = [(rows, -(-total // rows)) for rows in range(1, total + 1)]
+    shapes = [(rows, columns) for rows, columns in shapes if len(odd(rows * columns)) == rows * columns % 2]
+    if not shapes:
+        raise SystemExit(f"summer: no common-centroid placement of {units}")
+    rows, columns = min(shapes, key=lambda shape: 2 * (shape[0] * shape[1] - total) + abs(2 * shape[0] - shape[1]))
+    cells = rows * columns
+    counts = dict(units, D=cells - total)
+
+    order = [None] * cells
+    if cells % 2:
+        order[cells // 2] = odd(cells)[0]
+    slots = list(range(cells // 2))
+    corners = [slot for pair in zip(slots, reversed(slots[:columns])) for slot in pair]
+    for slot in corners[:counts["D"] // 2]:
+        order[slot] = order[cells - 1 - slot] = "D"
+    free = [slot for slot in slots if order[slot] is None]
+    dealt = {name: 0 for name in units}
+    for step, slot in enumerate(free, start=1):
+        name = max(units, key=lambda name: step * (units[name] // 2) / len(free) - dealt[name])
+        dealt[name] += 1
+        order[slot] = order[cells - 1 - slot] = name
+    return ["".join(order[row * columns:(row + 1) * columns]) for row in range(rows)]
+
+
 def draw_summer():
     unit = 9.075               # 125 fF MIM unit
     half = snap(unit / 2)
     pitch = 11.0
-    # Core of the array, top row first. A and a are Cu, B and b C1, C and c C2 of
-    # sp and sn, H and h hold capacitors to vss, D a dummy. The sp units fill the upper half and the sn units the
-    # lower half, turned by 180 degrees, so that no sp line runs beside an sn line.
-    # Every group has its centroid at the centre of its half.
-    core = ["DHBABH",
-            "HBABHC",
-            "chbabh",
-            "hbabhD"]
-    nets = {"A": ("sp", "bup"), "B": ("sp", "b1p"), "C": ("sp", "b2p"), "H": ("sp", "vss"),
-            "a": ("sn", "bun"), "b": ("sn", "b1n"), "c": ("sn", "b2n"), "h": ("sn", "vss"),
+    # 125 fF units of Cu (A), C1 (B) and C2 (C) on each side
+    units = {"A": 6, "B": 12, "C": 3}
+    # The sp units fill the upper half of the core and the sn units (a, b, c) the lower half, turned
+    # by 180 degrees, so that no sp line runs beside an sn line. D is a dummy.
+    upper = centroid_half(units)
+    lower = ["".join(name if name == "D" else name.lower() for name in reversed(row)) for row in reversed(upper)]
+    core = upper + lower
+    nets = {"A": ("sp", "bup"), "B": ("sp", "b1p"), "C": ("sp", "b2p"),
+            "a": ("sn", "bun"), "b": ("sn", "b1n"), "c": ("sn", "b2n"),
             "D": ("vss", "vss")}
     switch_length = 0.5
     # Bottom plate, input, nmos and pmos width of each transmission gate of the p side
-    gates = [("bup", "up", 0.6, 1.2, "track"),
-             ("bup", "vcm", 1.0, 2.0, "reset"),
-             ("b1p", "x1p", 1.2, 2.4, "track"),
-             ("b1p", "vcm", 2.0, 4.0, "reset"),
-             ("b2p", "x2p", 0.3, 0.6, "track"),
-             ("b2p", "vcm", 0.5, 1.0, "reset"),
-             ("sp", "vcm", 2.0, 4.0, "reset")]
+    gates = [("bup", "up", 1.8, 3.6, "track"),
+             ("bup", "vcm", 3.0, 6.0, "reset"),
+             ("b1p", "x1p", 3.6, 7.2, "track"),
+             ("b1p", "vcm", 6.0, 12.0, "reset"),
+             ("b2p", "x2p", 0.9, 1.8, "track"),
+             ("b2p", "vcm", 1.5, 3.0, "reset"),
+             ("sp", "vcm", 3.0, 6.0, "reset")]
+    compensation = 1.6         # MIM side of the injection compensation caps
 
     sheet = Sheet("summer")
     rows = len(core) + 2
@@ -367,7 +429,7 @@ def draw_summer():
     # SWITCHES
     # One block a side, the n side mirrored. Local x runs towards the array.
     block_x = -22.0
-    base = 28.8                # nmos tops
+    base = snap(rows * pitch / 2 - 4.2)     # nmos tops
     middle = {"sp": 0.8, "b2p": 1.5, "b1p": 2.2, "bup": 2.9, "vcm": 3.6, "up": 4.3, "x1p": 5.0, "x2p": 5.7}
     pmos_base = 6.6
     widest_n = max(g[2] for g in gates)
@@ -436,6 +498,17 @@ def draw_summer():
         tops = [mim(r, 0)[1] + track_of[name("sp")] for r in range(1, rows - 1)
                 if any(nets[k][0] == name("sp") for k in grid[r])]
         tops.append(base + middle["sp"])
+
+        # Injection compensation cap under the top plate drop, beside the bottom dummy row. Both
+        # sides drop p1d straight to its crossing, which gives sp and sn the same coupling to it.
+        cap_x, cap_y = -6.0, half
+        sheet.place("cmim", cap_x - compensation / 2, cap_y - compensation / 2,
+                    w=f"{compensation}u", l=f"{compensation}u")
+        sheet.via(5, 6, cap_x, cap_y)
+        tops.append(cap_y)
+        sheet.line(METAL5, cap_x, cap_y, cap_x, cross_y["p1d"], 0.6)
+        sheet.via(3, 4, cap_x, cross_y["p1d"])
+
         sheet.rect(TOPMETAL2, -7.0, min(tops) - 1.0, -5.0, max(tops) + 1.0)
         sheet.via(1, 6, -6.0, base + middle["sp"])
         sheet.label(TOPMETAL2, name("sp"), -6.0, max(tops))
@@ -469,251 +542,470 @@ def draw_summer():
 
 # COMPARATOR
 
-def draw_comparator():
-    sense_width = 8.0          # xm1 and xm3 (sp, sn)
-    threshold_width = 8.0      # xm2 and xm4 (tn, tp)
-    input_finger = 2.0
-    input_length = 0.5
-    latch_n_width = 2.0        # xm5 and xm6, four equal fingers each
-    latch_n_length = 0.2
-    latch_p_width = 2.0        # xm7 and xm8, four equal fingers each
-    latch_p_length = 0.2
-    tail_width = 4.0           # xm0, one device across the axis
-    tail_length = 0.13
-    tail_gate = "ckq"
-    short = 0.13
-    # Input fingers of this half from the axis outwards. A is sp, B tn, C sn and D tp;
-    # the other half has A and C, B and D exchanged. Here A and C sum to the same
-    # distance from the axis, as do B and D, so every input device has its centroid
-    # on the axis.
-    input_order = "ABDCCDBA"
+def comparator_devices():
+    """Instances of design/comparator.sp by name, as model, nets and sizes in um."""
+    devices = {}
+    inside = False
+    with open(os.path.join(ROOT, "design", "comparator.sp")) as netlist:
+        for line in netlist:
+            words = line.split(";")[0].split()
+            if words[:2] == [".subckt", "comparator"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and words and words[0].lower().startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word]
+                sizes = {}
+                for word in words[1:]:
+                    key, _, value = word.partition("=")
+                    if key in ("w", "l", "b"):
+                        sizes[key] = float(value.rstrip("u"))
+                devices[words[0]] = (nets[-1], nets[:-1], sizes)
+    return devices
 
-    # The cell is two mirror halves about x = 0. Devices are listed for the half at
-    # negative x, from the axis outwards, as (model, width, length, drain, gate, source).
-    # The other half carries the same devices with every branch net exchanged.
-    swap = {"dl": "dr", "on": "op", "onb": "opb", "sb": "rb", "q": "qb", "n1": "n2", "sp": "sn", "tn": "tp"}
-    swap.update({b: a for a, b in list(swap.items())})
+
+def draw_comparator():
+    # FLOORPLAN
+    # Elements from the bottom up. A row lists the fingers of the half at negative x, from the
+    # axis outwards, as device, net of the inner strip, and the sides (u up, d down) of the gate,
+    # the inner strip and the outer strip. The half at positive x is its mirror image with every
+    # branch net exchanged, so its fingers belong to the partner devices (xm41 for xm40). Finger
+    # widths are the schematic's widths shared out over the fingers drawn.
+    # The latch rows share their gate channel, and each nmos stands under the pmos of the same
+    # gate, so that the two gates join straight across it.
+    latch_p = [("xm22", "op", "u", "d", "d"), ("xm7", "on", "u", "d", "d"), ("xm7", "vdd", "u", "d", "d"),
+               ("xm7", "on", "u", "d", "d"), ("xm21", "dr", "u", "d", "d"), ("xm9", "on", "u", "d", "d"),
+               ("xm11", "dl", "u", "d", "d"), ("xm24", "onb", "u", "d", "d"), ("xm28", "sb", "u", "d", "d"),
+               ("xm13", "q", "u", "d", "d"), ("xm14", "q", "u", "d", "d")]
+    latch_n = [("xm0", "tail", "d", "u", "u"), ("xm5", "dl", "d", "u", "u"), ("xm5", "on", "d", "u", "u"),
+               ("xm5", "dl", "d", "u", "u"),
+               ("gap", 3 * 1.11),                  # under xm21, xm9 and xm11
+               ("xm23", "onb", "d", "u", "u"), ("xm27", "sb", "d", "u", "u"),
+               ("xm15", "q", "d", "u", "u"), ("xm16", "n1", "d", "u", "u")]
+    # Cross-coupled quad beside the axis and the latch input pair outside it, in two rows. In
+    # every column of the quad one device of a pair sits above the other, and the other half has
+    # them the other way round. The sources (sa, ta) take the inner strips, so that no ap strip
+    # faces an an strip across the axis, and join straight across the gate channel, as do the
+    # gates and strips of the input pair.
+    lower = [("xm40", "sa", "u", "u", "u"), ("xm42", "ta", "u", "u", "u"),
+             ("xm42", "ta", "u", "u", "u"), ("xm40", "sa", "u", "u", "u"),
+             ("xm1", "tail", "u", "ud", "ud"), ("xm1", "dl", "u", "ud", "ud"),
+             ("xm1", "tail", "u", "ud", "ud"), ("xm1", "dl", "u", "ud", "ud")]
+    upper = [("xm41", "sa", "d", "ud", "u"), ("xm43", "ta", "d", "ud", "u"),
+             ("xm43", "ta", "d", "ud", "u"), ("xm41", "sa", "d", "ud", "u"),
+             ("xm1", "tail", "d", "d", "d"), ("xm1", "dl", "d", "d", "d"),
+             ("xm1", "tail", "d", "d", "d"), ("xm1", "dl", "d", "d", "d")]
+    floor = [("tap", "ntap1", "vdd"), ("channel", "latch_p_sd"), ("row", latch_p),
+             ("channel", "latch_gates"), ("row", latch_n), ("channel", "latch_n_sd"),
+             ("row", lower), ("channel", "pair_gates"), ("row", upper), ("channel", "pair_upper"),
+             ("resistors",)]
+    # Pairs cross the axis in these channels. Nets take their slots in the order given, from the
+    # bottom, so that ap and an lie apart in the upper channel.
+    crossing = {"pair_upper": [("ap", "an")], "pair_gates": [("sp", "sn"), ("tp", "tn")],
+                "latch_n_sd": [("q", "qb")], "latch_p_sd": [("dl", "dr"), ("on", "op")]}
+    order = ["sp", "sn", "tp", "tn", "ap", "ta", "an", "sa", "tail", "dl", "dr", "ckq",
+             "op", "on", "onb", "sb", "n1", "q", "qb", "vss", "vdd"]
+    ports = ["sp", "sn", "tp", "tn", "ckq", "q", "qb"]
+
+    gap = 0.3                  # between the Activ of neighbouring fingers
+    first = 0.15               # Activ from the axis, so that pSD merges across it
+    pitch = 0.55               # of the Metal2 slots
+    head = 0.56                # gate contact beyond the Activ
+    clear = 0.35               # slot centre from the Metal1 of the element beside it
+    zone = 2.4                 # Metal3 of the crossings, kept clear of risers
+    riser_pitch = 0.8
+
+    pairs = [("sp", "sn"), ("tp", "tn"), ("ap", "an"), ("dl", "dr"), ("on", "op"),
+             ("onb", "opb"), ("sb", "rb"), ("q", "qb"), ("n1", "n2")]
+    swap = dict(pairs + [(b, a) for a, b in pairs])
 
     def other(net):
         return swap.get(net, net)
 
-    count = {k: input_order.count(k) for k in "ABCD"}
-    assert (count["A"] + count["C"]) * input_finger == sense_width
-    assert (count["B"] + count["D"]) * input_finger == threshold_width
-    inputs = {"A": ("dl", "sp"), "B": ("dl", "tn"), "C": ("dr", "sn"), "D": ("dr", "tp")}
-    dummy = ("nmos", input_finger, input_length, "vss", "vss", "vss")
-    # The latch and the output stages sit at the axis, where on, op, q and qb cross,
-    # and the input fingers beyond them.
-    latch = {"A": ("on", "op", "dl"), "B": ("op", "on", "dr")}
-    nmos = [("nmos", latch_n_width / 4, latch_n_length) + latch[k] for k in "ABBA"]
-    nmos += [("nmos", 1.0, short, "onb", "on", "vss"),
-             ("nmos", 0.5, short, "sb", "onb", "vss"),
-             ("nmos", 1.0, short, "q", "sb", "n1"),
-             ("nmos", 1.0, short, "n1", "qb", "vss")]
-    nmos += [dummy]
-    nmos += [("nmos", input_finger, input_length, inputs[k][0], inputs[k][1], "tail") for k in input_order]
-    nmos += [dummy, dummy]
-    latch = {"A": ("on", "op", "vdd"), "B": ("op", "on", "vdd")}
-    pmos = [("pmos", latch_p_width / 4, latch_p_length) + latch[k] for k in "ABBA"]
-    pmos += [("pmos", 1.0, short, "dl", "ckq", "dr"),       # half of the 2 um equalizer
-             ("pmos", 0.5, short, "on", "ckq", "op"),       # half of the 1 um equalizer
-             ("pmos", 1.0, short, "on", "ckq", "vdd"),
-             ("pmos", 1.0, short, "dl", "ckq", "vdd"),
-             ("pmos", 0.5, short, "onb", "on", "vdd"),
-             ("pmos", 1.0, short, "sb", "onb", "vdd"),
-             ("pmos", 1.0, short, "q", "sb", "vdd"),
-             ("pmos", 1.0, short, "q", "qb", "vdd")]
-    # The tail sits across the axis, source on this side and drain on the other.
-    tail = ("nmos", tail_width, tail_length, "tail", tail_gate, "vss")
+    # DEVICES
+    devices = comparator_devices()
+    kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+    extra = [name for name, (model, _, _) in devices.items() if model not in kinds and model != "rppd"]
+    if extra:
+        raise SystemExit(f"design/comparator.sp: {extra} can't be drawn")
+    mos = {name: value for name, value in devices.items() if value[0] in kinds}
+    partner = {}
+    for name, (model, (drain, gate, source, _), sizes) in mos.items():
+        image = ({other(drain), other(source)}, other(gate))
+        found = [match for match, (m, (d, g, s, _), z) in mos.items()
+                 if m == model and z == sizes and ({d, s}, g) == image]
+        if len(found) != 1:
+            raise SystemExit(f"design/comparator.sp: {name} has no mirror image")
+        partner[name] = found[0]
+    rows = [element[1] for element in floor if element[0] == "row"]
+    drawn = {}
+    for row in rows:
+        for finger in row:
+            if finger[0] != "gap":
+                drawn[finger[0]] = drawn.get(finger[0], 0) + 1
+    count = {}
+    for name in mos:
+        mirror = drawn.get(name, 0) if partner[name] == name else drawn.get(partner[name], 0)
+        count[name] = drawn.get(name, 0) + mirror
+        if not count[name]:
+            raise SystemExit(f"comparator: {name} is not in the floorplan")
 
+    # FINGERS
+    # A pin is (kind, u, net, side, row, finger height), u being the distance from the axis.
+    sides = {"u": (1,), "d": (-1,), "ud": (1, -1)}
+    fingers = []               # row, u of the Activ, model, width, length, pins
+    for index, row in enumerate(rows):
+        u = first
+        for finger in row:
+            if finger[0] == "gap":
+                u += finger[1]
+                continue
+            name, inner, gate_side, inner_sides, outer_sides = finger
+            model, (drain, gate, source, _), sizes = mos[name]
+            if inner not in (drain, source):
+                raise SystemExit(f"comparator: {inner} is not a strip of {name}")
+            outer = source if inner == drain else drain
+            width = round(sizes["w"] / count[name], 3)
+            length = sizes["l"]
+            if abs(width * 100 - round(width * 100)) > 1e-6:
+                raise SystemExit(f"comparator: {name} splits into fingers of {width} um, off the 10 nm grid")
+            pins = [("gate", u + 0.34 + length / 2, gate, sides[gate_side][0], index, width)]
+            pins += [("strip", u + 0.15, inner, side, index, width) for side in sides[inner_sides]]
+            pins += [("strip", u + 0.53 + length, outer, side, index, width) for side in sides[outer_sides]]
+            # A strip beside a gate contact on the same side clears it only on a long gate.
+            if length < 1.0 and any(pin[0] == "strip" and pin[3] == pins[0][3] for pin in pins):
+                raise SystemExit(f"comparator: {name} has a strip on its gate side")
+            fingers.append((index, u, kinds[model], width, length, pins))
+            u += 0.68 + length + gap
+    extent = max(u + 0.68 + length for _, u, _, _, length, _ in fingers)
+    # The supplies rise beyond the outermost finger, vss over a substrate tap along each edge
+    # that keeps every nmos within the 20 um of LU.b.
+    supply_u = {"vdd": snap(extent + 0.6)}
+    edge_tap = supply_u["vdd"] + 1.05
+    supply_u["vss"] = edge_tap + 0.5
+    edge = edge_tap + 1.0
+
+    # RESISTORS
+    # The four rppd stand in a row above the pairs with their terminals down, the loads side by
+    # side across the axis and a tail outside each.
+    roles = {"xr42": ("vdd", "ap"), "xr43": ("vdd", "an"),     # nets of the inner and outer terminal
+             "xr40": ("sa", "vss"), "xr41": ("ta", "vss")}
+    resistors = {name: value for name, value in devices.items() if value[0] == "rppd"}
+    if (set(resistors) != set(roles)
+            or any(set(resistors[name][1][:2]) != set(ends) for name, ends in roles.items())
+            or resistors["xr40"][2] != resistors["xr41"][2] or resistors["xr42"][2] != resistors["xr43"][2]):
+        raise SystemExit("design/comparator.sp: expected equal rppd loads xr42, xr43 and equal tails xr40, xr41")
     sheet = Sheet("comparator")
-    track_pitch = 0.9          # twice the least spacing, to halve the coupling between tracks
-    cross_pitch = 1.0
+    spacing = 0.5              # between neighbouring blocking layers
+    tier = []                  # cell, u of its origin, inner and outer terminal
+    u = spacing / 2
+    for name in ("xr42", "xr40"):
+        sizes = resistors[name][2]
+        cell = sheet.layout.create_cell("rppd", "SG13_dev", {"w": f"{sizes['w']:g}u", "l": f"{sizes['l']:g}u",
+                                                             "b": int(sizes["b"])})
+        body = cell.dbbox()
+        origin = snap(u - body.left)
+        inner, outer = sorted((shape.dbbox() for shape in cell.shapes(sheet.layout.layer(*METAL1)).each()),
+                              key=lambda box: box.left)
+        tier.append((cell, origin, inner, outer))
+        u = origin + body.right + spacing
+    tier_bottom = min(cell.dbbox().bottom for cell, _, _, _ in tier)
+    terminals = []             # u, net at negative x, net at positive x, terminal box
+    for (cell, origin, inner, outer), (left, right) in zip(tier, (("xr42", "xr43"), ("xr40", "xr41"))):
+        for index, box in enumerate((inner, outer)):
+            terminals.append((snap(origin + box.center().x), roles[left][index], roles[right][index], box))
 
     # CHANNELS
-    # Metal2 tracks, one for each net of a half: nmos gates below the nmos row, nmos
-    # drains and sources above it, the crossing pairs, pmos drains and sources, and
-    # pmos gates above the pmos row. Nets in more than one channel rise on Metal3. A
-    # branch net used in both halves crosses the axis in the middle channels, beside
-    # its partner so that every crossing uses the same two columns. Each pair crosses
-    # twice, once on Metal3 over its partner on Metal4 and once the other way round,
-    # so that both nets of a pair carry the same load.
-    def nets_of(devices, which):
-        found = []
-        for device in devices:
-            for net in ([device[4]] if which == "gate" else [device[3], device[5]]):
-                if net not in found:
-                    found.append(net)
-        return found
+    # Pins point into a channel from the row below (side 1) and above (side -1). Facing pins of
+    # one net in line are joined by Metal1, and pins of a tap's net run into the tap.
+    stack = []
+    for element in floor:
+        if element[0] == "row":
+            stack.append(("row", sum(1 for e in stack if e[0] == "row")))
+        else:
+            stack.append(element)
+    channels = {}
+    for position, element in enumerate(stack):
+        if element[0] != "channel":
+            continue
+        pins, taps = [], set()
+        for neighbour, side in ((stack[position - 1], 1), (stack[position + 1], -1)):
+            if neighbour[0] == "row":
+                pins += [pin for finger in fingers if finger[0] == neighbour[1]
+                         for pin in finger[5] if pin[3] == side]
+            elif neighbour[0] == "tap":
+                taps.add(neighbour[2])
+            elif neighbour[0] == "resistors":
+                # The tails are no mirror pair, so sa and ta both run out to the tails in either
+                # half. The vss ends join the edge taps instead.
+                for u, left, right, _ in terminals:
+                    nets = {left} if other(left) == right else {left, right}
+                    pins += [("strip", u, net, -1, None, 0) for net in sorted(nets - {"vss"})]
+        joined = {}
+        for below in pins:
+            for above in pins:
+                if (below[3] == 1 and above[3] == -1 and below[0] == above[0] and below[2] == above[2]
+                        and abs(below[1] - above[1]) < 0.01):
+                    joined[below], joined[above] = above, below
+        channels[element[1]] = {"position": position, "pins": pins, "taps": taps, "joined": joined}
+    names = list(channels)
+    elsewhere = {}
+    for name, channel in channels.items():
+        for pin in channel["pins"]:
+            elsewhere.setdefault(pin[2], set()).add(name)
+        for pair in crossing.get(name, []):
+            for net in pair:
+                elsewhere.setdefault(net, set()).add(name)
+    for name, channel in channels.items():
+        nets = []
+        for pin in channel["pins"]:
+            net = pin[2]
+            if net in nets or net in channel["taps"]:
+                continue
+            if pin in channel["joined"]:
+                # A joined strip that also runs on to another channel needs no track here.
+                group = (pin, channel["joined"][pin])
+                through = [p for c in channels.values() for p in c["pins"] for end in group
+                           if p[0] == "strip" and p[1] == end[1] and p[4] == end[4] and p[3] != end[3]]
+                if net in supply_u or through or elsewhere[net] == {name}:
+                    continue
+            nets.append(net)
+        for pair in crossing.get(name, []):
+            nets += [net for net in pair if net not in nets]
+        channel["nets"] = nets
 
-    channels = {"gate_n": nets_of(nmos + [tail], "gate"), "drain_n": nets_of(nmos + [tail], "drain"),
-                "drain_p": nets_of(pmos, "drain"), "gate_p": nets_of(pmos, "gate")}
-    present = set(sum(channels.values(), []))
-    # The input pairs cross first and q last, and among the risers at the axis the inputs
-    # come first and q and qb last, so the outputs, which switch as soon as a comparator
-    # decides, run beside no input track or riser of a comparator still deciding.
-    axis_order = ["sp", "sn", "tn", "tp", "dl", "dr", "on", "op", "q", "qb"]
-    pairs = []
-    for net in axis_order[0::2]:
-        if net in present and other(net) in present:
-            pairs.append((net, other(net)))
-    channels["cross"] = [net for pair in pairs for net in pair]
-    channels["recross"] = [net for pair in pairs for net in reversed(pair)]
+    # RISERS
+    # A net with tracks in more than one channel of a half rises on Metal3 near the middle of
+    # its pins, off the axis crossings.
+    risers = {}
+    taken = []                 # u, lowest and highest channel
+    for net in sorted({net for c in channels.values() for net in c["nets"]}, key=order.index):
+        used = [k for k, name in enumerate(names) if net in channels[name]["nets"]]
+        if len(used) < 2 or net in supply_u:
+            continue
+        xs = [pin[1] for k in used for pin in channels[names[k]]["pins"] if pin[2] == net]
+        wanted = max(zone, sum(xs) / len(xs))
+        steps = int((extent - zone) / 0.05) + 1
+        for u in sorted((snap(zone + 0.05 * step) for step in range(steps)), key=lambda u: abs(u - wanted)):
+            if all(abs(u - v) >= riser_pitch or high < used[0] or low > used[-1] for v, low, high in taken):
+                break
+        else:
+            raise SystemExit(f"comparator: no room for the riser of {net}")
+        risers[net] = u
+        taken.append((u, used[0], used[-1]))
+    risers.update(supply_u)
 
-    tallest_n = max(d[1] for d in nmos + [tail])
-    tallest_p = max(d[1] for d in pmos)
-    track = {}
-    first = 2.6                # distance of the first device from the axis
-    y = -tallest_n - 1.0
-    for net in channels["gate_n"]:
-        track[("gate_n", net)] = y
-        y -= track_pitch
-    ptap_y = y - 1.2
-    y = 0.9
-    for name in ("drain_n", "cross", "recross", "drain_p"):
-        pitch = cross_pitch if name.endswith("cross") else track_pitch
-        for net in channels[name]:
-            track[(name, net)] = y
-            y += pitch
-        y += 0.4
-    pmos_base = y + 0.5
-    y = pmos_base + tallest_p + 1.0
-    for net in channels["gate_p"]:
-        track[("gate_p", net)] = y
-        y += track_pitch
-    ntap_y = y + 0.8
-
-    # DEVICE ROWS
-    spans = {}
-
-    def reach(channel, net, u):
-        low, high = spans.get((channel, net), (u, u))
-        spans[(channel, net)] = (min(low, u), max(high, u))
-
-    extent = 0.0
-    for side in (-1, 1):
-        sheet.frame(0.0, side)
-        for row, devices in (("n", nmos), ("p", pmos)):
-            u = first
-            for model, width, length, drain, gate, source in devices:
-                if row == "n":
-                    sheet.place(model, u, -width, w=f"{width:g}u", l=f"{length:g}u", ng=1)
-                    edge, direction, strip_end = -width, -1, 0.0
-                else:
-                    sheet.place(model, u, pmos_base, w=f"{width:g}u", l=f"{length:g}u", ng=1)
-                    edge, direction, strip_end = pmos_base + width, 1, pmos_base
-                gate_u = u + 0.34 + length / 2
-                pad = sheet.gate_contact(gate_u, edge, direction, length)
-                channel = "gate_" + row
-                sheet.line(METAL1, gate_u, pad, gate_u, track[(channel, gate)] + 0.15 * direction, 0.3)
-                sheet.via(0, 1, gate_u, track[(channel, gate)])
-                reach(channel, gate, gate_u)
-                channel = "drain_" + row
-                for strip_u, net in ((u + 0.15, source), (u + 0.34 + length + 0.19, drain)):
-                    y = track[(channel, net)]
-                    sheet.rect(METAL1, strip_u - 0.08, strip_end, strip_u + 0.08, y + (0.15 if row == "n" else -0.15))
-                    sheet.rect(METAL1, strip_u - 0.13, y - 0.2, strip_u + 0.13, y + 0.2)
-                    sheet.rect(VIA1, strip_u - 0.095, y - 0.095, strip_u + 0.095, y + 0.095)
-                    reach(channel, net, strip_u)
-                u += 0.68 + length + 0.7       # keeps pSD of neighbours 0.31 apart
-            extent = max(extent, u)
-
-    # Tail on the axis
-    sheet.frame()
-    model, width, length, drain, gate, source = tail
-    left = -(0.68 + length) / 2
-    sheet.place(model, left, -width, w=f"{width:g}u", l=f"{length:g}u", ng=1)
-    pad = sheet.gate_contact(0.0, -width, -1, length)
-    sheet.line(METAL1, 0.0, pad, 0.0, track[("gate_n", gate)] - 0.15, 0.3)
-    sheet.via(0, 1, 0.0, track[("gate_n", gate)])
-    reach("gate_n", gate, 0.0)
-    for strip_x, net in ((left + 0.15, source), (-left - 0.15, drain)):
-        y = track[("drain_n", net)]
-        sheet.rect(METAL1, strip_x - 0.08, 0.0, strip_x + 0.08, y + 0.15)
-        sheet.rect(METAL1, strip_x - 0.13, y - 0.2, strip_x + 0.13, y + 0.2)
-        sheet.rect(VIA1, strip_x - 0.095, y - 0.095, strip_x + 0.095, y + 0.095)
-        reach("drain_n", net, abs(strip_x))
-
-    # RISERS AND TRACKS
-    for name in ("cross", "recross"):
-        for net in channels[name]:
-            reach(name, net, 0.5)
-    where = {}
-    for (channel, net) in spans:
-        where.setdefault(net, []).append(channel)
-    # A riser stands near the middle of its net's pins, or next to the axis for a net
-    # that crosses it, to keep the latch tracks short. Supplies rise at the outer
-    # edge, where the taps are.
-    riser = {}
-    wanted = {}
-    for net, used in where.items():
-        if net in channels["cross"]:
-            wanted[net] = first
-        elif len(used) > 1 and net not in ("vdd", "vss"):
-            middles = [sum(spans[(channel, net)]) / 2 for channel in used]
-            wanted[net] = max(first, sum(middles) / len(middles))
-    # Risers at the same place stand in axis_order, with the branch and latch nets between.
-    last = first - 1.6
-    rank = {net: axis_order.index(net) if net in axis_order else len(axis_order) for net in wanted}
-    for net in sorted(wanted, key=lambda net: (wanted[net], rank[net])):
-        last = snap(max(wanted[net], last + 1.6))     # risers are long, so keep them well apart
-        riser[net] = last
-    column = max(extent, last) + 0.8
-    for net in ("vss", "vdd"):
-        riser[net] = column
-        column += 0.8
-    for side in (-1, 1):
-        sheet.frame(0.0, side)
-        for (channel, net), (low, high) in spans.items():
-            y = track[(channel, net)]
-            # Shared nets run through the axis; a supply does so only where both halves nearly meet.
-            if other(net) == net and (net not in ("vdd", "vss") or low < 0.4):
+    # SLOTS
+    # Overlapping tracks take different slots, and a pin from below takes a lower slot than a
+    # pin from above in line with it. Shared nets and supplies run through the axis, crossing
+    # pairs up to it.
+    for name, channel in channels.items():
+        span = {}
+        for pin in channel["pins"]:
+            if pin[2] in channel["nets"]:
+                low, high = span.get(pin[2], (pin[1], pin[1]))
+                span[pin[2]] = (min(low, pin[1]), max(high, pin[1]))
+        for net in channel["nets"]:
+            low, high = span.get(net, (risers.get(net, 1.0), risers.get(net, 1.0)))
+            if net in risers:
+                low, high = min(low, risers[net]), max(high, risers[net])
+            if other(net) == net:
                 low = 0.0
-            if net in riser:
-                low, high = min(low, riser[net]), max(high, riser[net])
-                u = riser[net]
-                sheet.rect(VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
-            sheet.rect(METAL2, low - 0.2, y - 0.15, high + 0.2, y + 0.15)
-        for net, u in riser.items():
-            ys = [track[(channel, net)] for channel in where[net]]
+            if any(net in pair for pair in crossing.get(name, [])):
+                low, high = min(low, 0.5), max(high, 1.5)
+            low = 0.0 if low == 0.0 else max(0.12, low - 0.2)
+            span[net] = (low, max(high + 0.2, low + 0.5))    # 0.144 um2 of Metal2 at least
+        beneath = {net: set() for net in channel["nets"]}
+        for below in channel["pins"]:
+            for above in channel["pins"]:
+                if (below[3] == 1 and above[3] == -1 and below[2] != above[2] and abs(below[1] - above[1]) < 0.5
+                        and below[2] in beneath and above[2] in beneath):
+                    beneath[above[2]].add(below[2])
+        # Where a channel holds several crossings, the two nets of each take neighbouring
+        # slots, so that no two crossings overlap.
+        several = len(crossing.get(name, [])) > 1
+        mate = {a: b for pair in crossing.get(name, []) if several for a, b in (pair, pair[::-1])}
+        slot = {}
+
+        def free(net, level):
+            low, high = span[net]
+            return (all(n in slot and slot[n] < level for n in beneath[net])
+                    and all(slot[n] != level or span[n][1] + 0.4 < low or high + 0.4 < span[n][0] for n in slot))
+
+        level = 0
+        while len(slot) < len(channel["nets"]):
+            if level > 4 * len(channel["nets"]):
+                raise SystemExit(f"comparator: pins in channel {name} face each other in a cycle")
+            for net in sorted(channel["nets"], key=order.index):
+                if net in slot or not free(net, level):
+                    continue
+                if net in mate:
+                    slot[net] = level
+                    if free(mate[net], level + 1):
+                        slot[mate[net]] = level + 1
+                    else:
+                        del slot[net]
+                else:
+                    slot[net] = level
+            level += 1
+        channel["span"] = {net: span[net] for net in channel["nets"]}
+        channel["slot"] = slot
+        channel["slots"] = max(slot.values()) + 1 if slot else 0
+
+    # HEIGHTS
+    tall = {index: max(f[3] for f in fingers if f[0] == index) for index in range(len(rows))}
+    below_head = {index: any(f[5][0][3] == -1 for f in fingers if f[0] == index) for index in range(len(rows))}
+    above_head = {index: any(f[5][0][3] == 1 for f in fingers if f[0] == index) for index in range(len(rows))}
+    level = {}                 # bottom of every element
+    y = 0.0
+    for position, element in enumerate(stack):
+        if element[0] == "tap":
+            level[position] = y
+            y += 1.0
+        elif element[0] == "row":
+            y += head if below_head[element[1]] else 0.0
+            level[position] = y
+            y += tall[element[1]] + (head if above_head[element[1]] else 0.0)
+        elif element[0] == "channel":
+            channel = channels[element[1]]
+            channel["y"] = y + clear
+            y = channel["y"] + max(channel["slots"] - 1, 0) * pitch + clear
+        else:
+            level[position] = y + 0.3
+    row_base = {stack[p][1]: y for p, y in level.items() if stack[p][0] == "row"}
+
+    def track(name, net):
+        return channels[name]["y"] + channels[name]["slot"][net] * pitch
+
+    def channel_of(index, side):
+        return stack[stack.index(("row", index)) + side][1]
+
+    def pad_y(pin):
+        """Where the Metal1 of a pin leaves its finger."""
+        y0 = row_base[pin[4]]
+        edge_y = y0 + pin[5] if pin[3] == 1 else y0
+        return edge_y + pin[3] * 0.38 if pin[0] == "gate" else edge_y
+
+    tier_y = snap(level[len(stack) - 1] - tier_bottom)
+    tap_top = snap(level[len(stack) - 1] - 0.6)
+    latch_p_row = stack[stack.index(("channel", "latch_p_sd")) + 1][1]
+    latch_top = row_base[latch_p_row] + tall[latch_p_row] + 1.5
+
+    # HALVES
+    for side in (-1, 1):
+        sheet.frame(0.0, side)
+        landing = {}           # x and half width of the pins on each track
+        for index, u, kind, width, length, pins in fingers:
+            y0 = row_base[index]
+            sheet.place(kind, u, y0, w=f"{width:g}u", l=f"{length:g}u", ng=1)
+            for pin in pins:
+                pin_kind, x, net, pin_side = pin[:4]
+                name = channel_of(index, pin_side)
+                channel = channels[name]
+                if pin_kind == "gate":
+                    sheet.gate_contact(x, y0 + width if pin_side == 1 else y0, pin_side, length)
+                half = 0.15 if pin_kind == "gate" else 0.08
+                start = pad_y(pin)
+                if pin in channel["joined"]:
+                    end = pad_y(channel["joined"][pin]) if pin_side == 1 else None
+                elif net in channel["taps"]:
+                    end = level[channel["position"] + pin_side] + 0.5
+                else:
+                    end = track(name, net)
+                if end is not None:
+                    sheet.rect(METAL1, x - half, min(start, end), x + half, max(start, end))
+                if net in channel["slot"]:
+                    landing.setdefault((name, net), []).append((x, half))
+
+        # Resistors of this half
+        for cell, origin, _, _ in tier:
+            rotation, mirror = (2, True) if side < 0 else (0, False)
+            sheet.cell.insert(db.DCellInstArray(cell.cell_index(),
+                                                db.DTrans(rotation, mirror, db.DVector(side * origin, tier_y))))
+        for u, left, right, box in terminals:
+            net = left if side < 0 or other(left) == right else right
             if net == "vss":
-                ys.append(ptap_y + 0.5)
-                sheet.via(0, 2, u, ptap_y + 0.5)
+                sheet.rect(METAL1, edge_tap + 0.08, tap_top - 0.5, edge_tap + 0.92, tier_y + box.top)
+                sheet.rect(METAL1, edge_tap + 0.08, tier_y + box.bottom, u + box.width() / 2, tier_y + box.top)
+                continue
+            y = track("pair_upper", net)
+            sheet.rect(METAL1, u - 0.15, y, u + 0.15, tier_y + box.top)
+            landing.setdefault(("pair_upper", net), []).append((u, 0.15))
+
+        # Pins landing close together on one track share a pad, so that no notch is left.
+        for (name, net), points in landing.items():
+            y = track(name, net)
+            points.sort()
+            group = [points[0]]
+            for point in points[1:] + [None]:
+                if point is not None and point[0] - group[-1][0] < 0.6:
+                    group.append(point)
+                    continue
+                sheet.rect(METAL1, group[0][0] - max(group[0][1], 0.13), y - 0.15,
+                           group[-1][0] + max(group[-1][1], 0.13), y + 0.15)
+                last = None
+                for x, _ in group:
+                    if last is None or x - last >= 0.41:
+                        sheet.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                        last = x
+                group = [point]
+
+        # Tracks and risers
+        for name, channel in channels.items():
+            for net, (low, high) in channel["span"].items():
+                y = track(name, net)
+                sheet.rect(METAL2, low, y - 0.15, high, y + 0.15)
+        for net, u in risers.items():
+            ys = [track(name, net) for name in names if net in channels[name]["slot"]]
+            for y in ys:
+                sheet.rect(VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
             if net == "vdd":
-                ys.append(ntap_y + 0.5)
-                sheet.via(0, 2, u, ntap_y + 0.5)
+                ys += [level[0] + 0.5]
+                sheet.via(0, 2, u, level[0] + 0.5)
+            if net == "vss":
+                ys += [latch_top + 0.5]
+                sheet.via(0, 2, u, latch_top + 0.5)
             sheet.rect(METAL3, u - 0.15, min(ys) - 0.2, u + 0.15, max(ys) + 0.2)
 
-    # AXIS CROSSINGS
-    sheet.frame()
-    crossings = [("cross", pair) for pair in pairs] + [("recross", pair[::-1]) for pair in pairs]
-    inner, outer = 0.7, 1.5
-    for channel, pair in crossings:
-        low_net, high_net = sorted(pair, key=lambda net: track[(channel, net)])
-        low, high = track[(channel, low_net)], track[(channel, high_net)]
-        sheet.via(1, 2, -inner, low)
-        sheet.line(METAL3, -inner, low, -inner, high, 0.3)
-        sheet.line(METAL3, -inner, high, inner, high, 0.3)
-        sheet.via(1, 2, inner, high)
-        sheet.via(1, 3, -outer, high)
-        sheet.line(METAL4, -outer, high, outer, high, 0.3)
-        sheet.line(METAL4, outer, high, outer, low, 0.3)
-        sheet.via(1, 3, outer, low)
+        # Substrate tap of this half, which also takes the tail's vss end
+        sheet.place("ptap1", edge_tap, latch_top, w="1u", l=f"{tap_top - latch_top:.2f}u")
 
-    # WELL AND TAPS
-    sheet.place("ptap1", -column - 0.5, ptap_y, w=f"{2 * column + 1.0:.2f}u", l="1u")
-    sheet.place("ntap1", -column - 0.5, ntap_y, w=f"{2 * column + 1.0:.2f}u", l="1u")
-    sheet.rect(NWELL, -column - 1.0, pmos_base - 0.6, column + 1.0, ntap_y + 1.5)
+    # AXIS CROSSINGS
+    # Each pair swaps slots at the axis, one net on Metal3 and the other on Metal4. The vias
+    # take no pads wider than the tracks, which lie closer than a standard pad allows.
+    sheet.frame()
+    inner, outer = 0.7, 1.5
+
+    def cut(layer, x, y):
+        sheet.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    for name, pairs_here in crossing.items():
+        for pair in pairs_here:
+            low_net, high_net = sorted(pair, key=lambda net: channels[name]["slot"][net])
+            low, high = track(name, low_net), track(name, high_net)
+            cut(VIA2, -inner, low)
+            sheet.line(METAL3, -inner, low, -inner, high, 0.3)
+            sheet.line(METAL3, -inner, high, inner, high, 0.3)
+            cut(VIA2, inner, high)
+            for x, y in ((-outer, high), (outer, low)):
+                cut(VIA2, x, y)
+                sheet.rect(METAL3, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+                cut(VIA3, x, y)
+            sheet.line(METAL4, -outer, high, outer, high, 0.3)
+            sheet.line(METAL4, outer, high, outer, low, 0.3)
+
+    # SUPPLY TAP AND LATCH WELL
+    sheet.place("ntap1", -edge, level[0], w=f"{2 * edge:.2f}u", l="1u")
+    sheet.label(METAL1, "vdd", 0.0, level[0] + 0.5)
+    well_edge = max(f[1] + 0.68 + f[4] for f in fingers if f[0] == latch_p_row) + 0.31
+    sheet.rect(NWELL, -well_edge, 0.0, well_edge, row_base[latch_p_row] + tall[latch_p_row] + 0.31)
+    sheet.label(METAL1, "vss", -edge_tap - 0.5, latch_top + 0.5)
 
     # PORTS
-    for net in ("sp", "sn", "tp", "tn", "ckq", "q", "qb"):
-        channel = "gate_n" if ("gate_n", net) in spans or ("gate_n", other(net)) in spans else "gate_p"
-        side = -1 if (channel, net) in spans else 1
-        low, _ = spans[(channel, net if side < 0 else other(net))]
-        y = track[(channel, net if side < 0 else other(net))]
-        sheet.label(METAL2, net, side * max(low, 0.5), y)
-    sheet.label(METAL1, "vss", 0.0, ptap_y + 0.5)
-    sheet.label(METAL1, "vdd", 0.0, ntap_y + 0.5)
+    for net in ports:
+        name = next(name for name in names if net in channels[name]["slot"])
+        low, high = channels[name]["span"][net]
+        sheet.label(METAL2, net, -(low + high) / 2, track(name, net))
     return sheet
 
 

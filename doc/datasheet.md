@@ -35,17 +35,17 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | integrator1 | integrator1_network and ota1 |
 | integrator2_network | Cs2 of 0.5 pF and Cint2 of 0.25 pF a side, switches and reset |
 | integrator2 | integrator2_network and ota2 |
-| summer | capacitive summing network of 125 fF units (Cu 250 fF, C1 500 fF, C2 125 fF) with 0.5 pF of hold capacitance a side, reset to vcm on p2r |
-| ladder | 46 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 19 units, taps t1 to t7 with 0.2 pF MIM decoupling; about 3.3 uA |
-| comparator | StrongARM latch with a signal pair and a threshold pair in each branch, equalized reset, NAND SR latch |
+| summer | capacitive summing network of 125 fF units (Cu 750 fF, C1 1.5 pF, C2 375 fF) with no hold capacitance, a 4 fF MIM from p1d to each top plate against the switches' injection, reset to vcm on p2r |
+| ladder | 94 equal rppd units (2.6 kohm each) from vqrefp to vqrefn, end resistors of 35 units and core segments of 3, taps t1 to t7 with 0.2 pF MIM decoupling; about 1.6 uA |
+| comparator | static differential-difference preamplifier (two equal 12u/1.5u NMOS pairs on rppd tails of about 80 kohm, sharing rppd loads of about 100 kohm) ahead of a StrongARM latch, equalized reset, NAND SR latch |
 | quantizer | summer, ladder and seven comparators |
 | dsm_core | one channel |
 | dwa | data-weighted averaging of the seven DAC units in SystemVerilog (rtl/dwa.sv), between q and sel |
 | model | real-number SystemVerilog model of the loop (model/dsm_model.sv), with its parameters from block runs at each corner |
 
-The summing node holds its sample on 0.5 pF of MIM a side because, once the bottom plates open, the plates of one side float together and only the comparator gates would hold it. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.147 to 0.152 over the corners (summer_gain, summer configuration) rather than the 0.26 first planned. The ladder's end resistors are 19 core units, so the taps ask for a gain of 7/46 = 0.152 and the thresholds sit at their ideal spacing. A common kick of the ladder does not cancel, although each comparator subtracts a tap pair, because its thresholds move with the common-mode difference between the summing node and the taps, by about 10 % for 22 mV. The strobe therefore ends inside the summer reset, and both sit within 6 mV of each other at the strobe at every corner and crossing that was run (Records, section Quantizer redesign).
+The comparator's preamplifier subtracts the tap pair from the summer's output in two equal pairs on equal rppd tails and loads, so each threshold is a ratio of like devices at every corner, and its gain of 3.4 to 4.6 at balance (2.4 to 3.1 at the outer thresholds) divides the latch's offset. It keeps the latch's kickback off the summing node, so the summer needs no hold capacitance. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.2136 to 0.2282 over the corners (summer_gain, summer configuration). The ladder's end resistors are 35 core units and its core segments three, so the taps ask for a gain of 21/94 = 0.2234, near the middle of that span. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node drains to vcm before the node floats again.
 
-The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator has its four input devices as two-finger common-centroid pairs with shorted dummies, in two mirror halves whose crossings swap layers so the two sides carry the same wiring. The ladder is one row of equal rppd units with two shorted dummies at each end. The summer is an 8 by 6 array of 125 fF units with a dummy ring, the sp units in one half and the sn units in the other.
+The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator (3426 um2, 74 extracted devices) is two mirror halves whose axis crossings swap layers, so both sides carry the same wiring (10.8 and 11.0 fF on sp and sn). The two preamplifier pairs form one cross-coupled quad with its centroids on the axis, the latch input pair shares the quad's rows, and the four rppd stand in one row above, the loads side by side across the axis with a tail outside each. The ladder is one row of equal rppd units following the string and tap nodes of the schematic, with two shorted dummies at each end and its references leaving the row sideways. The summer is built from its unit counts, with a dummy ring, the sp units in one half and the sn units in the other, each group's centroid at the centre of its half.
 
 ![Comparator layout](img/comparator.png)
 

@@ -37,7 +37,10 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 - **Quantizer gain of 1.107 in the loop.** With 13-unit ladder ends the slow ramp of the quantizer bench placed every threshold within 0.06 LSB, but the thresholds fitted from the channel's own decisions were spaced 0.90 LSB apart, and x2 swung to 153 mV against the planned 114 mV. The cause of the difference between the two benches is not found. The ends became 11 units, fitted in the loop (Records, section Loop coefficients and overload).
 - **The second attempt did not hold on the mended timing.** Rebuilt on the schematic with the strobe ending inside the reset (a tail never switched off, 12u/2u and 10u/2u inputs, an 8u/1u latch, 94 fF units with no hold capacitors), it read 13.57 mV at tt over 30 seeds, not 8.6 mV, because its first figures came from a deck that began each trial in reset. Resized (24u/1u signal and 18u/2u threshold inputs, a 6u/1u latch, no branch-node reset devices, 125 fF units, 8-unit ladder ends) it reads 11.19 mV at tt and 8.06 mV at ss_cold on the schematic for 99 uW more, and it is not drawn yet (Records, section Quantizer redesign).
 - **Comparator offset row missed after the ladder grew.** With 19-unit ladder ends, comparator_offset read 11.62 mV at ff_hot, 1.08 V, against 10 mV (7.68 mV before) in the clean-clone run of commit ab829a2. The 15-unit ladder alone gives 7.68 mV again, and every sample changed rather than shifting, which points to the kit's mismatch draws being dealt out again to a netlist with eight more resistors ahead of the comparator. This is not proven. Fix: none yet; the row is listed open, and the comparator of the offset attempts reads 1.43 mV on the schematic.
-- **Less hold capacitance did not lower the offset enough, and spread the thresholds.** Third attempt at the quantizer offset, with the extracted comparator of the earlier drawing and the schematic summer at tt, 20 samples each: 0, 1 and 2 hold units a side gave 36.8, 39.1 and 38.3 mV, against 46.1 mV with the four units kept (present drawing). With no hold unit a slow ramp at tt placed the thresholds 1.58 times their ideal spacing, because more of each decided comparator's kick stays on the summing node. A latch of 4u/0.5u instead of 2u/0.2u gave 28.4 against 26.6 mV on 10 samples, no gain. The four hold units stay (Records, section Quantizer offset).
+- **Less hold capacitance did not lower the offset enough, and spread the thresholds.** Third attempt at the quantizer offset, with the extracted comparator of the earlier drawing and the schematic summer at tt, 20 samples each: 0, 1 and 2 hold units a side gave 36.8, 39.1 and 38.3 mV, against 46.1 mV with the four units kept (present drawing). With no hold unit a slow ramp at tt placed the thresholds 1.58 times their ideal spacing, because more of each decided comparator's kick stays on the summing node. A latch of 4u/0.5u instead of 2u/0.2u gave 28.4 against 26.6 mV on 10 samples, no gain. The four hold units stayed until the preamplified quantizer, whose preamplifiers keep the kick off the summing node (Records, sections Quantizer offset and Preamplified quantizer).
+- **Part-diode PMOS loads doubled the preamplifier's offset.** Each load of the differential-difference preamplifier carries the current of both pairs, so its mismatch counts about twice: the loads alone gave 3.52 mV at the comparator at ss_cold on (t1, t7), against 1.77 mV for the pairs, and the output time constant was 25 ns. The loads are rppd of the same kind as the tails, which needs no bias line.
+- **Floating array lifted when p1d opened.** With no hold capacitors the 2:1 PMOS halves of the track switches lifted both plates of the floating array by 12 to 15 mV, which against resistor tails scales the thresholds by 3 to 5 %. A 4 fF MIM from p1d to each top plate cancels it.
+- **Summer gain outside its window with two-unit ladder segments.** With 23-unit ends on two-unit segments, fitted on the schematic, the drawn leaves put ff_hot 0.4 % outside the summer_gain window. Segments of three units let the ends follow the gain in finer steps, and 35-unit ends centre the window (0.2136 to 0.2282 against 0.2234).
 
 ## Amplifiers and integrators
 
@@ -76,7 +79,9 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 - **Interleaved summer rows cost 6 % of gain.** Parallel sp and sn lines on TopMetal2 coupled 32 fF, and the gain fell from 0.180 to 0.169. The sp units now fill one half of the array and the sn units the other, which brings the coupling to 3.8 fF.
 - **Output risers beside the input risers spread the thresholds.** The Metal3 risers at the axis stood in the order of their nets, which put qb beside sp (1.29 fF, against 0.23 fF from q) and q beside tp (1.47 fF), mirrored on the other side. Each comparator that has decided then kicks its output swing of 1.2 V onto the summing node against its decision, about 3 fC, while the comparator at its threshold is still deciding, so the outer thresholds moved outwards: 1.30 times their ideal spacing at tt, 0.78 to 0.94 LSB of error over the corners, and a quantizer gain of 0.773 in the loop. This was first taken for about 240 fF of extra load a side; the extracted wiring of the seven comparators adds only about 21 fF each. The risers now stand inputs first and outputs last, the couplings are 0.30 and 0.26 fF, and the thresholds stand 1.22 times apart with the 11-unit ladder ends, which became 15 units.
 - **Compact comparator stopped the quantizer bench and the channel.** A compact drawing (917 um2, 45 transistors) made the quantizer bench stop with a time step too small at vdd near a strobe edge at its reltol of 1e-3, and the channel's overload deck stop at the start of a strobe at tt and ss_cold, with 1 nF at the supply, with wire loads on the strobe driver's inner nodes, with abstol 1e-10 and with trap integration. The quantizer bench ran through at 1e-4. Cause: not found; the compact comparator regenerates three times faster, and seven of them switch together. Fix: not landed. The drawing stays out until the channel runs through at every corner.
-- **Kickback set the quantizer gain.** With the compact drawing the ramp needed 20-unit ladder ends while the summer's static gain asked for about 18, and with the present drawing the error has the other sign. The comparators that decide early kick the shared summing node in proportion to how many decided each way, which acts as a gain. Fix: none landed. The ladder cannot serve all three measures with this comparator. A preamplifier ahead of each latch, tried on the schematic, brought the summer's static gain within 1.2 % of what the ladder needs.
+- **Kickback set the quantizer gain.** With the compact drawing the ramp needed 20-unit ladder ends while the summer's static gain asked for about 18, and with the present drawing the error has the other sign. The comparators that decide early kick the shared summing node in proportion to how many decided each way, which acts as a gain. Fix: a static preamplifier ahead of each latch keeps the kick off the summing node, and with the drawn leaves the summer's gain reads 0.2136 to 0.2282 over the corners against the 0.2234 that the ladder needs (summer configuration, Records, section Preamplified quantizer).
+- **Reference routes shorted to the substrate with odd ladder ends.** With 9-unit ends the ladder failed DRC (M2.b) and LVS (vqrefp and vqrefn on the substrate), because the tap capacitors' vss straps then crossed the reference routes. The drawing now follows the string and tap nodes of the schematic and the references leave the row sideways; every end count from 9 to 20 drew clean.
+- **Preamplified comparator with PMOS loads stopped the quantizer bench.** The first drawing of the preamplified comparator, with part-diode PMOS loads, stopped the quantizer bench at ss_cold with a time step too small at vdd at 6.815 us, where the strobe ends. A 0.25 ns step cap or trtol = 1 carried it through; a 0.5 ns cap, rshunt or 1 nF on the supply did not. The final drawing with rppd loads runs through at the deck's own settings, so no setting was changed.
 - **A PCell width without its unit.** A ptap1 given w='33.50' was drawn 33.5 m wide and hung the script. Every parameter now carries its unit.
 
 ## Model

@@ -583,3 +583,50 @@ The model bench used to bisect the seven thresholds once with the kit's mismatch
 | ff_hot | 68.04 | 68.22 | 70.84 | 69.92 | 70.82 | 68.04 | 67.75 | 67.11 | 67.11 dB |
 
 model_sndr is missed at tt, ss_hot and ff_hot, so the row, and with it the Cs2 fault, is listed open. Seeds 3 and 5 draw small offsets and read about 71 dB at every corner, close to the 70.9 to 71.4 dB that the other impairments leave with ideal thresholds (section Model and section Offset attempts on the mended timing). The nominal thresholds lie within 11 mV of their ideal places (threshold4 at -4.4 to -5.6 mV), and the summer gains read alpha_u 0.1469 to 0.1519, as in the summer configuration. Each corner took about 7.8 CPU minutes (467 s at tt, printed as model_cpu_s), 5.5 minutes of wall time of it in the threshold bisection with the cores shared by two other workers, against about 10.2 CPU minutes with the seed-11 draw of seven trials over +-200 mV.
+
+## Preamplified quantizer
+
+The offset of the quantizer referred to the loop input (44 to 58 mV sigma) set model_sndr over comparator draws, so the three quantizer leaves were redesigned along the plan's preamplifier path.
+
+- **Comparator.** A static differential-difference preamplifier stands ahead of the StrongARM latch. Two equal NMOS pairs of 12u/1.5u, one on (sp, sn) and one on (tp, tn), each on its own rppd tail of about 80 kohm, share two rppd loads of about 100 kohm. Load and tail are the same rppd, so the load drop is a fixed share of the tail voltage and no bias line is needed. The latch keeps one 16u/1u input pair on the preamplifier outputs ap and an, and its cross-coupled devices grew to 6u/0.5u. Reset, equalizers, output inverters and the NAND SR latch are those of the previous comparator.
+- **Summer.** No hold capacitors, because the preamplifiers keep the latches' kickback off the summing node. Cu is 750 fF (six 125 fF units), C1 1.5 pF and C2 375 fF, and the switches scale per unit. MOS gate is about 20 % of the node. A 4 fF MIM from p1d to each top plate cancels the lift that the 2:1 PMOS halves of the track switches give the floating array when p1d opens (12 to 15 mV, which against resistor tails would scale the thresholds by 3 to 5 %).
+- **Ladder.** Core segments of three rppd units and end resistors of 35 units, which need a summer gain of 21/94 = 0.2234; 94 units draw about 1.6 uA.
+
+Four departures from the plan came out of the schematic runs (a scratch clone, `signoff sim signoff/dsm.toml BENCH --corner C --schematic`):
+
+- rppd loads instead of PMOS loads that are part diode. Each load carries the current of both pairs, so its mismatch counts about twice: with diode and cross-coupled PMOS loads the loads alone gave 3.52 mV at the comparator at ss_cold on (t1, t7), against 1.77 mV for the pairs and 1.14 mV for the latch, and the output time constant was 25 ns.
+- The preamplifier's gain is 3.4 to 4.6 at balance over the corners (2.4 to 3.1 at the outer thresholds), not 4 to 5, because longer loads leave the pairs 0.07 V of drain-source voltage at ff, 1.08 V, 85 C.
+- Cu of 750 fF instead of 500 fF. With 500 fF the offset read 10.14 mV at tt, and the pairs alone predicted 11 to 11.6 mV at ff_hot.
+- Ladder segments of several units, so that the end count can follow the summer's gain in steps finer than a segment. The drawn leaves gave 0.2136 to 0.2282 over the corners, so three-unit segments with 35-unit ends centre the window, where two-unit segments with 23-unit ends (the schematic's fit) left ff_hot 0.4 % outside it.
+
+On the schematic (commit 1b491ab of the scratch clone, 23-unit ends on two-unit segments), every row that the quantizer leaves touch was met at every corner that was run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| comparator_offset, 30 samples, 1.08 V | <= 10 mV | 2.08 | 2.06 | 2.11 | 2.39 |
+| comparator_delay | <= 10 ns | 1.11 | 1.68 | | |
+| quantizer_input_offset, middle comparator | <= 12 mV | 8.69 | 8.23 | 8.72 | 9.71 |
+| quantizer offset, outer comparator on (t1, t7), scratch copy of the deck | | | 9.11 | | 10.31 |
+| threshold_error_lsb, deck at reltol 1e-3 | <= 0.25 LSB | 0.056 | 0.167 | 0.167 | 0.103 |
+| p2r_margin_ns | >= 1 ns | 8.05 | 11.21 | 14.24 | 6.27 |
+| ota1 DC gain, PM, hold PM, CM PM | 60 dB, 60, 45, 45 deg | 66.0, 69.4, 64.3, 94.6 | | | 65.5, 63.0, 51.7, 100.1 |
+| ota2 DC gain, PM, hold PM, CM PM | 60 dB, 60, 45, 45 deg | 65.8, 84.8, 65.0, 99.2 | | | 65.8, 79.9, 57.0, 104.2 |
+
+The channel at tt ran through on the schematic with dc_error 0.1116 %FS and 425.85 uW, and `make overload` recovered in 7 clocks at tt and at ss_cold (10 and 20 before). The seven comparators draw 93 uW at tt, 85 uW more than before. The outer comparator reads 6 to 11 % more than the middle one, which the offset rows do not judge (offset_outer_comparators in signoff/pending).
+
+The three leaves were then drawn by layout/flash.py. The comparator is 3426 um2 (against 5077 um2 before): the four rppd resistors stand in one row above the transistors, the two loads side by side across the axis with a tail outside each, the two input pairs form one cross-coupled quad with their centroids on the axis, and the latch input pair shares the quad's rows. Its extraction holds 74 devices and 334 fF of wiring, 10.8 and 11.0 fF on sp and sn, 24.9 and 25.1 fF on ap and an, with no coupling from ckq to any of them. The summer array is built from its unit counts with each group's centroid at the centre of its half. The ladder drawing now follows the string and tap nodes of design/ladder.sp, so it draws any segment length, and its references leave the row sideways: the 9-unit ends that failed DRC and LVS before had put the tap capacitors' vss straps across the reference routes, and every end count from 9 to 20 then drew clean.
+
+The first drawing of the comparator, with the PMOS loads, stopped the quantizer bench at ss_cold at its reltol of 1e-3 (time step too small at node vdd at 6.815 us, where the strobe ends after gear had stretched its step to about 0.45 ns). Run directly in ngspice on signoff's deck, a 0.25 ns step cap and trtol = 1 carried it through (17 and 21 minutes against about 11), while a 0.5 ns cap, rshunt = 1e10 and a 1 nF supply capacitor stopped it earlier, and reltol 1e-4 ran through. The final drawing runs through at the deck's own settings at every corner, so no setting was changed (Design failures, section Quantizer).
+
+With the drawn and extracted leaves (scratch clones of the final design files, `signoff sim signoff/dsm.toml BENCH --corner C -j N` and `signoff run signoff/NAME.toml -j 1`):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| quantizer_input_offset, 30 samples | <= 12 mV | QOFF_TT | QOFF_SS_COLD | 9.49 | 10.04 |
+| threshold_error_lsb | <= 0.25 LSB | QUANT_TT | QUANT_SS_COLD | 0.167 | 0.151 |
+| p2r_margin_ns | >= 1 ns | MARGIN_TT | MARGIN_SS_COLD | 13.41 | 5.55 |
+| summer_gain | 0.2123 to 0.2345 | 0.2214 | 0.2268 | 0.2282 | 0.2136 |
+| comparator_resolve_time | <= 10 ns | | 2.20 | | |
+| comparator_offset, 30 samples, 1.08 V, two-unit ladder segments | <= 10 mV | | 2.16 | | 2.20 |
+
+The channel with the drawn leaves and the 23-unit ends ran through at tt and ss_cold (58 minutes of wall time at ss_cold with eight to nine simulations on the eight cores): dc_error 0.1116 %FS at both, model_gap_pct 0.1116 at both, sel_late_moves 0, power 424.57 uW at tt. With the final ladder, the loop's path fit (`make overload_reference`) read a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold, and OVERLOAD_TEXT
