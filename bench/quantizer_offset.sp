@@ -55,12 +55,14 @@ xlqb vdd qb qload
 
 * SOLVER
 * KLU takes a fifth off the run, most of which is spent on the clock generator's edges. The
-* tracking is quiet, so the step cap is 1 ns.
-.option klu
+* tracking is quiet, so the step cap is 1 ns. reltol 1e-3, against the configuration's 1e-4, takes
+* about 40 % off; on 31 samples over the four corners it gave the same offsets but two, which
+* moved by one search step (Records, section Run time of the preamplified quantizer).
+.option klu reltol=1e-3
 
-* Clock 0 settles at u = 0 and clock k (1 to 10) is trial k. The run stops 25 ns after each
+* Clock 0 settles at u = 0 and clock k (1 to 8) is trial k. The run stops 25 ns after each
 * clk fall, past the read at every corner, and resumes with the next u.
-.tran 0.5n {11*period} 0 1n
+.tran 0.5n {9*period} 0 1n
 .csparam period={period}
 
 .control
@@ -68,15 +70,16 @@ save v(q) v(qb) v(ckq) v(vdd)
 
 * BINARY SEARCH
 * q high means u beat the comparator's threshold, so the trip point lies below.
-* 10 steps over +-256 mV leave 0.5 mV of resolution, a 24th of the 12 mV row.
+* 8 steps over +-64 mV leave 0.5 mV of resolution, a 24th of the 12 mV row. A trip point within
+* a step of either end of the range was not bracketed, so the run fails.
 * q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
 * that has not reached a rail by then is an error, never a decision.
-let lo = -256m
-let hi = 256m
+let lo = -64m
+let hi = 64m
 * A stop condition fires again at every later point until it is deleted. The first stop prints
 * the operating point's stale Newton message, which is not a failure.
 let step = 0
-while step < 10
+while step < 8
   let tfall = (step + 1.5)*period
   let tstop = tfall + 25n
   stop when time > $&tstop
@@ -115,6 +118,12 @@ while step < 10
   alter vup dc = $&vp
   alter vun dc = $&vn
   let step = step + 1
+end
+if lo < -63.9m
+  echo "Error: the trip point lies below the search range"
+end
+if hi > 63.9m
+  echo "Error: the trip point lies above the search range"
 end
 let offset_mv = 500*(lo+hi)
 echo "offset_mv = $&offset_mv"

@@ -5,7 +5,7 @@ quantizer thresholds and summer gains, seven bisections at the loop's common mod
 .param period=156.25n
 .param xcm1=0.6 xcm2=0.6
 .param nclk=10
-.param win=40m ntrial=6
+.param win=20m ntrial=5
 .param u1=-0.342857 u2=-0.228571 u3=-0.114286 u4=0 u5=0.114286 u6=0.228571 u7=0.342857
 .param x1g=0.1 x2g=0.2
 
@@ -88,8 +88,9 @@ end
 
 * BISECTION
 * Each run tests all seven comparators, comparator k on clock k at the middle of its interval.
-* Six runs halve the nominal window of +-0.35 LSB down to 1.25 mV. A mismatch draw needs a wider
-* window and more runs, since the quantizer's offset reaches 64 mV sigma at the input.
+* Five runs halve a window of +-20 mV (0.17 LSB) around each ideal threshold down to 1.25 mV. Each
+* run starts afresh, so while every threshold lies within 20 mV of its place, these five runs are
+* the first and the last four of the six over +-40 mV, and give the same thresholds and gains.
 let trial = 0
 while trial < ntrial
   let mid = 0.5*(lo+hi)

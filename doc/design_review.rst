@@ -153,7 +153,7 @@ Review of the first quantizer redesign
      - Fix, or why none
      - Covered by
    * - G1
-     - model_sndr stood on one comparator draw (seed 11); drawn anew per seed, the worst of eight reads 66.04 dB at ss_hot.
+     - model_sndr stood on one comparator draw (seed 11); drawn anew per seed, the worst of eight read 66.04 dB at ss_hot.
      - main row not shown met
-     - Offsets drawn per seed at the corner's sigma; row listed open.
+     - Per-seed draws; preamplified comparators cut the input offset to 10 mV.
      - model_sndr

@@ -74,11 +74,23 @@ def capacitors(netlist, header):
 
 
 # BLOCK RUNS
-def amplifiers(header, netlist, folder):
+# Each deck runs on one thread. The two amplifier loops run side by side, and ota1_noise runs beside
+# the threshold bisection, which needs the loops' output common modes but not the noise.
+def amplifier_loops(header, netlist, folder):
     params = {}
+    started = {ota: spice_deck.start(spice_deck.compose(ROOT / f"bench/{ota}_loop.sp", header, netlist),
+                                     folder, f"{ota}_loop")
+               for ota, _ in (("ota1", LOAD1), ("ota2", LOAD2))}
+    results, errors = {}, []
+    for ota in started:
+        try:
+            results[ota] = spice_deck.finish(started[ota], folder, f"{ota}_loop", 30)
+        except spice_deck.SimulationError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
     for ota, load in (("ota1", LOAD1), ("ota2", LOAD2)):
-        found = spice_deck.run(spice_deck.compose(ROOT / f"bench/{ota}_loop.sp", header, netlist),
-                               folder, f"{ota}_loop")
+        found = results[ota]
         gain, ugf, output_cm, current = spice_deck.need(
             found, ["dc_gain_db", "loop_ugf_mhz", "output_cm_v", "ota_current_ua"], f"{ota}_loop")
         params[f"{ota}_gain_db"] = gain
@@ -86,10 +98,17 @@ def amplifiers(header, netlist, folder):
         # Estimate, not a step response: half the amplifier's current into one side's load, twice for the difference.
         params[f"{ota}_slew_vps"] = 2 * 0.5 * current * 1e-6 / load
         params[f"{ota}_output_cm_v"] = output_cm
-    found = spice_deck.run(spice_deck.compose(ROOT / "bench/ota1_noise.sp", header, netlist), folder, "ota1_noise")
-    (noise,) = spice_deck.need(found, ["noise_uvrms"], "ota1_noise")
-    params["ota1_noise_vrms"] = noise * 1e-6
     return params
+
+
+def start_noise(header, netlist, folder):
+    return spice_deck.start(spice_deck.compose(ROOT / "bench/ota1_noise.sp", header, netlist), folder, "ota1_noise")
+
+
+def finish_noise(process, folder):
+    found = spice_deck.finish(process, folder, "ota1_noise", 30)
+    (noise,) = spice_deck.need(found, ["noise_uvrms"], "ota1_noise")
+    return {"ota1_noise_vrms": noise * 1e-6}
 
 
 def quantizer(header, netlist, folder, xcm1, xcm2):
@@ -140,8 +159,17 @@ def extract(header, netlist, folder, offset_sigma_v=0.0):
     params = {"temp_c": corner_temperature(header), "vref_v": 0.4, "unit_sigma": unit_sigma(),
               "settle1_s": SETTLE1, "settle2_s": SETTLE2, "offset_sigma_v": offset_sigma_v}
     params.update(capacitors(netlist, header))
-    params.update(amplifiers(header, netlist, folder))
-    params.update(quantizer(header, netlist, folder, params["ota1_output_cm_v"], params["ota2_output_cm_v"]))
+    params.update(amplifier_loops(header, netlist, folder))
+    noise = start_noise(header, netlist, folder)
+    try:
+        thresholds = quantizer(header, netlist, folder, params["ota1_output_cm_v"], params["ota2_output_cm_v"])
+    except spice_deck.SimulationError:
+        # No simulation outlives a failed bench.
+        noise.kill()
+        noise.wait()
+        raise
+    params.update(finish_noise(noise, folder))
+    params.update(thresholds)
     return params
 
 

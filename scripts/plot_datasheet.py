@@ -92,7 +92,9 @@ def read_offsets(folder):
 def offset_plot(folder, output, label):
     offsets = read_offsets(folder)
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    bins = np.arange(-200, 201, 20)
+    # 4 mV bins, wide enough for every sample so that none falls outside the plot.
+    reach = max(48, 4 * int(np.ceil(max(abs(v) for values in offsets.values() for v in values) / 4)))
+    bins = np.arange(-reach, reach + 1, 4)
     for corner, values in offsets.items():
         sigma = np.std(values, ddof=1)
         axes.hist(values, bins=bins, histtype="step", linewidth=1.2,

@@ -65,7 +65,7 @@ On a fresh machine with the kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOM
 | `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 50 minutes at tt and 70 at ss_cold on one thread, with the block runs for the model on a second process beside it for their first 10 minutes (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
-`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 10 minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
+`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 15 CPU minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
 
 | Target | Run |
 |---|---|

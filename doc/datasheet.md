@@ -102,7 +102,7 @@ Unit k is selected when it lies fewer than c places after the pointer, counted m
 
 model/dsm_model.sv is the loop of the Loop section with the impairments that the transistor runs show. Each integrator leaks through its amplifier's finite gain and settles in the time its phase allows, from its loop crossover and its slew rate. The quantizer compares u + k1 x1 + k2 x2 against seven thresholds. The DAC units carry their capacitor errors and are chosen by the DWA RTL itself, or by q when sel is tied to it. kT/C noise at the corner's temperature and ota1's noise are seeded sequences, because the transistor runs are noiseless.
 
-The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer on nominal devices, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds and reports the worst SNDR. Each seed draws the seven comparator offsets anew, besides kT/C noise, ota1 noise and unit mismatch, so model_sndr is judged over eight draws of the comparators. The offsets are Gaussian with the sigma of quantizer_input_offset at the corner (46.4 mV at tt, 43.7 at ss_cold, 58.1 at ss_hot and 48.1 at ff_hot, 30 seeds each, extracted leaves), which the bench's command carries because a transistor bisection of every draw would take about an hour a corner. The channel bench runs the same block runs with no offsets, as the channel has none, and the model on the channel's DC input, to report model_gap_pct.
+The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer on nominal devices, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds and reports the worst SNDR. Each seed draws the seven comparator offsets anew, besides kT/C noise, ota1 noise and unit mismatch, so model_sndr is judged over eight draws of the comparators. The offsets are Gaussian with the sigma of quantizer_input_offset at the corner (9.72 mV at tt, 9.51 at ss_cold, 9.49 at ss_hot and 10.04 at ff_hot, 30 seeds each, extracted leaves, runs of commit 225ce7f), which the bench's command carries because a transistor bisection of every draw would take about an hour a corner. All seven are drawn at the middle comparator's sigma, although the outer ones read 6 to 11 % more on the schematic. The channel bench runs the same block runs with no offsets, as the channel has none, and the model on the channel's DC input, to report model_gap_pct.
 
 ## Results
 
@@ -146,9 +146,9 @@ DRC and LVS of the three leaves passed in the same run, and all four planted fau
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch run of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the strobe ending inside the summer reset and 19-unit ladder ends, the fit gave a1 = 0.999, a2 = 1.994, k1 = 1.998, k2 = 0.507, a summer gain of 0.150 and a quantizer gain of 1.063 at tt, and a quantizer gain of 1.003 at ss_cold, with x1 and x2 peaking at 100.6 and 136.1 mV at tt and 89.1 and 121.2 mV at ss_cold against the 114 mV of the ideal loop. Before the strobe was moved, the summing node's common mode set the loop's quantizer gain (1.04 at tt, 1.16 at ss_cold). The 6.3 % at tt is above the 5 % allowed and stays open (loop_quantizer_gain in signoff/pending).
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch runs of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves and the preamplified quantizer the fit gave a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold against the 114 mV of the ideal loop (Records, section Preamplified quantizer). The 6.2 % at tt is above the 5 % allowed and stays open (loop_quantizer_gain in signoff/pending).
 
-The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the present design files (`signoff sim signoff/dsm.toml overload`, the run of `make overload`, at tt and ss_cold, extracted leaves, scratch runs), x1 and x2 come back inside +-150 mV within 10 clocks at tt (peaks of 103.6 and 129.4 mV after clock 16), and not within 16 clocks at ss_cold (last clock outside: 20; peaks of 142.8 and 169.6 mV). The Records note has the tables, with the earlier netlists' runs.
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the preamplified quantizer on the schematic, with 23-unit ladder ends on two-unit segments (`make overload`, scratch clone), x1 and x2 came back inside +-150 mV within 7 clocks at tt and at ss_cold. With the drawn and extracted leaves of the present design it was not run to its end (overload_recovery in signoff/pending). The Records note has the tables, with the earlier netlists' runs.
 
 ## Plots
 
@@ -181,20 +181,20 @@ The budget below is recomputed at the worst corner for noise, ss_hot (85 C), in 
 | Source | Figure it rests on | V^2 | uV rms |
 |---|---|---|---|
 | quantization, (1 - z^-1)^2, 8 levels, OSR 32 | calculated for a quantizer gain of 1; the loop's 1.112 at tt (open) is not counted | 6.3e-10 | 25.1 |
-| quantizer offsets | 63.9 mV sigma at the input (quantizer_offset, ss_hot, 30 seeds, extracted leaves, clean-clone sign-off run of commit 84d9869), widening the quantization error by 2/3 sigma^2 | 1.58e-9 | 39.7 |
+| quantizer offsets | 9.49 mV sigma at the input (quantizer_offset, ss_hot, 30 seeds, extracted leaves, run of commit 225ce7f), widening the quantization error by 2/3 sigma^2 | 3.5e-11 | 5.9 |
 | sampling kT/C | 4kT/(Cs OSR), Cs1 = 2 pF a side less 10 % at bcs | 3.4e-10 | 18.4 |
 | ota1 wideband noise folded by sampling | plan estimate, not simulated | 1.5e-10 | 12.2 |
 | ota1, 1 to 100 kHz | 15.7 uV (noise_band_uvrms of ota1_noise at ss_hot, schematic) | 2.5e-10 | 15.7 |
 | DAC unit mismatch, with the DWA | model, 0.073 % units alone, mean of eight seeds at tt: 75.29 dB against 75.54 dB ideal | 3.3e-11 | 5.7 |
-| total, with the DWA | | 2.98e-9 | 54.6 |
+| total, with the DWA | | 1.43e-9 | 37.9 |
 | DAC unit mismatch, sel tied to q (not used) | the same, 74.18 dB | 2.1e-10 | 14.3 |
 
-That predicts 68.3 dB of SNR, 0.3 dB above the 68 dB row and 3.4 dB below the plan's 71.7 dB (70.3 dB with the 35.5 mV of the schematic offset). The same run read 51.0 mV at tt, 45.2 mV at ss_cold and 55.0 mV at ff_hot. The quantizer offset is the largest loss: at the 12 mV of our own row its line would be 5.6e-11 and the prediction 71.5 dB. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower. The model bench draws them anew for each of its eight seeds and judges the worst, 66.04 dB at ss_hot (Records, section Model over comparator draws). The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
+That predicts 71.4 dB of SNR, 3.4 dB above the 68 dB row and 0.3 dB below the plan's 71.7 dB. The quantizer offset is no longer the largest loss: its line is about a twentieth of the quantization line, and of the sampling kT/C and ota1's noise together. The budget uses the rms offset, so a single unlucky draw of the seven offsets can land lower; the model bench draws them anew for each of its eight seeds and judges the worst (70.11 dB at ff_hot, model bench of commit 225ce7f; Records, section Model over draws of the preamplified quantizer). The specification's noise row integrates ota1 from 1 Hz (24.0 uV at ss_hot), which is stricter than the band that the SNDR sees.
 
-With the DWA the unit mismatch costs 0.04 dB of the prediction, and with sel tied to q it would cost 0.3 dB. The real-number model gives the same picture at tt with the parameters of its bench run (Records, section Model): each impairment on alone, the worst of eight seeds reads 76.2 dB for finite gain, 75.5 dB for settling, 74.3 dB for unit mismatch with the DWA (73.2 dB with sel tied to q), 72.5 dB for kT/C noise, 72.1 dB for ota1 noise and 68.9 dB for the drawn thresholds, and all together 66.8 dB. With ideal thresholds the rest leaves 71.4 dB, so the quantizer's offset is where model_sndr is lost.
+With the DWA the unit mismatch costs 0.04 dB of the prediction, and with sel tied to q it would cost 0.3 dB. The real-number model was run with each impairment on alone at tt with the comparator before the preamplifier (Records, section Model): the worst of eight seeds read 76.2 dB for finite gain, 75.5 dB for settling, 74.3 dB for unit mismatch with the DWA (73.2 dB with sel tied to q), 72.5 dB for kT/C noise and 72.1 dB for ota1 noise, and with ideal thresholds all of them together left 71.4 dB. The breakdown was not run again with the present quantizer.
 
 Power at 1.2 V, typical, 27 C is in the results above. It counts every bench source that feeds the core except the signal input, and not the DWA logic, whose output buffers run from their own supply in the channel bench. The flow's netlist of the DWA draws 24.8 uW at the typical corner with every q bit toggling in half the clocks (`make dwa_flow`), which the specification's power row does not include; with it the channel stays below 700 uW.
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench takes about 7.8 CPU minutes a corner, most of it in the threshold bisection (run of commit ad63d14). The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench took 18 to 21 CPU minutes a corner with eight to ten simulations on the cores, about 15 of them in the threshold bisection (runs of commit 225ce7f, before the bisection was cut from six runs to five). The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.

@@ -87,5 +87,5 @@ The notes below come from the leaf configurations (`signoff run signoff/comparat
 ## Model
 
 - **Model SNDR below the row at tt.** The model with its parameters from the block runs at tt reads 66.8 dB for the worst of eight seeds, against 68 dB (model bench, extracted leaves, scratch run). Cause: the seven thresholds, bisected with one mismatch draw of the kit, carry offsets of -19 to +79 mV at the input, and those alone take the ideal loop to 68.9 dB; every other impairment together leaves 71.4 dB. Fix: none in this revision. The quantizer's offset (quantizer_input_offset, 45 to 64 mV sigma against our own 12 mV) is the subject of the quantizer redesign, and model_sndr is listed in signoff/pending until then.
-- **Model SNDR met on one draw of the comparators.** With the 19-unit ladder ends model_sndr read 69.66 dB at worst, but the bench bisected the thresholds once with mismatch seed 11, so its eight seeds varied noise and DAC units around a single draw of the seven comparators, and that draw carried 15 to 20 % less offset than the 30-seed sigma. Drawing the offsets anew for every seed at the corner's quantizer_input_offset sigma gives 66.04 dB at ss_hot and misses at tt and ff_hot too (model bench of commit ad63d14, extracted leaves). Cause: the quantizer's offset at the input (44 to 58 mV sigma), as in the note above. Fix: the bench now draws per seed and the row is listed open; the circuit fix is the redesign of the quantizer leaves.
+- **Model SNDR met on one draw of the comparators.** With the 19-unit ladder ends model_sndr read 69.66 dB at worst, but the bench bisected the thresholds once with mismatch seed 11, so its eight seeds varied noise and DAC units around a single draw of the seven comparators, and that draw carried 15 to 20 % less offset than the 30-seed sigma. Drawing the offsets anew for every seed at the corner's quantizer_input_offset sigma gives 66.04 dB at ss_hot and misses at tt and ff_hot too (model bench of commit ad63d14, extracted leaves). Cause: the quantizer's offset at the input (44 to 58 mV sigma), as in the note above. Fix: the bench draws per seed, and the quantizer leaves were redesigned with a static preamplifier ahead of each latch, which brings the input offset to 9.5 to 10.0 mV sigma and the row to 70.1 dB at worst (ff_hot, model bench of commit 225ce7f; Records, section Model over draws of the preamplified quantizer).
 - **A tone of exactly -6 dBFS missed the toolbox figure.** The ideal model read 74.39 dB for a tone of -6.00 dBFS against the 75.5 dB of pydsm's simulateDSM for a half-scale tone. The only difference is the amplitude, 0.2 % above half scale; why so small a step costs 1.1 dB was not traced. Fix: the model bench and the tests drive half scale (-6.02 dBFS), the record on which the toolbox figure was given.

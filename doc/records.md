@@ -618,15 +618,40 @@ The three leaves were then drawn by layout/flash.py. The comparator is 3426 um2 
 
 The first drawing of the comparator, with the PMOS loads, stopped the quantizer bench at ss_cold at its reltol of 1e-3 (time step too small at node vdd at 6.815 us, where the strobe ends after gear had stretched its step to about 0.45 ns). Run directly in ngspice on signoff's deck, a 0.25 ns step cap and trtol = 1 carried it through (17 and 21 minutes against about 11), while a 0.5 ns cap, rshunt = 1e10 and a 1 nF supply capacitor stopped it earlier, and reltol 1e-4 ran through. The final drawing runs through at the deck's own settings at every corner, so no setting was changed (Design failures, section Quantizer).
 
-With the drawn and extracted leaves (scratch clones of the final design files, `signoff sim signoff/dsm.toml BENCH --corner C -j N` and `signoff run signoff/NAME.toml -j 1`):
+With the drawn and extracted leaves (`signoff sim signoff/dsm.toml BENCH --corner C -j N` and `signoff run signoff/NAME.toml -j 1`; quantizer_input_offset at tt and ss_cold on commit 225ce7f, the rest in scratch clones of the same design files, whose runs were lost with their machine after their figures were written down):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| quantizer_input_offset, 30 samples | <= 12 mV | QOFF_TT | QOFF_SS_COLD | 9.49 | 10.04 |
-| threshold_error_lsb | <= 0.25 LSB | QUANT_TT | QUANT_SS_COLD | 0.167 | 0.151 |
-| p2r_margin_ns | >= 1 ns | MARGIN_TT | MARGIN_SS_COLD | 13.41 | 5.55 |
+| quantizer_input_offset, 30 samples | <= 12 mV | 9.72 | 9.51 | 9.49 | 10.04 |
+| threshold_error_lsb | <= 0.25 LSB | in the sign-off run below | in the sign-off run below | 0.167 | 0.151 |
+| p2r_margin_ns | >= 1 ns | in the sign-off run below | in the sign-off run below | 13.41 | 5.55 |
 | summer_gain | 0.2123 to 0.2345 | 0.2214 | 0.2268 | 0.2282 | 0.2136 |
 | comparator_resolve_time | <= 10 ns | | 2.20 | | |
 | comparator_offset, 30 samples, 1.08 V, two-unit ladder segments | <= 10 mV | | 2.16 | | 2.20 |
 
-The channel with the drawn leaves and the 23-unit ends ran through at tt and ss_cold (58 minutes of wall time at ss_cold with eight to nine simulations on the eight cores): dc_error 0.1116 %FS at both, model_gap_pct 0.1116 at both, sel_late_moves 0, power 424.57 uW at tt. With the final ladder, the loop's path fit (`make overload_reference`) read a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold, and OVERLOAD_TEXT
+The channel with the drawn leaves and the 23-unit ends ran through at tt and ss_cold (58 minutes of wall time at ss_cold with eight to nine simulations on the eight cores): dc_error 0.1116 %FS at both, model_gap_pct 0.1116 at both, sel_late_moves 0, power 424.57 uW at tt. With the final ladder, the loop's path fit (`make overload_reference`) read a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold, so x2 now peaks at the 114 mV of the ideal loop at ss_cold and 5 % above it at tt. The overload runs with the drawn leaves of the final design were started in a scratch clone and lost with its machine before they ended; they were not run again (overload_recovery in signoff/pending).
+
+### Model over draws of the preamplified quantizer
+
+The model bench of commit 225ce7f (`signoff sim signoff/dsm.toml model --corner C`, this checkout, the threshold bisection over +-40 mV in six runs), with every seed drawing the seven comparator offsets anew at the corner's sigma of the table above, read for seeds 1 to 8:
+
+| Corner | offset sigma | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.72 mV | 70.70 | 70.93 | 71.86 | 71.75 | 72.59 | 72.00 | 71.62 | 70.98 | 70.70 dB |
+| ss_cold | 9.51 mV | 71.60 | 71.13 | 72.01 | 72.25 | 72.71 | 71.60 | 72.11 | 71.17 | 71.13 dB |
+| ss_hot | 9.49 mV | 71.33 | 70.80 | 70.71 | 71.72 | 71.96 | 71.53 | 71.08 | 70.61 | 70.61 dB |
+| ff_hot | 10.04 mV | 70.50 | 70.39 | 70.51 | 70.63 | 72.16 | 70.96 | 71.11 | 70.11 | 70.11 dB |
+
+At tt that bench ran past its 30-minute time-out with twelve to fourteen simulations on the eight cores, and the row of tt comes from the bench with the five-run bisection and the amplifier runs side by side (section below), which gives the same thresholds and gains by construction. model_sndr (68 dB) is met at every corner with 2.1 dB to spare at worst (ff_hot), and the stretch row (72 dB) is not. The nominal thresholds place the quantizer gain (ideal spacing over the least-squares spacing) at 1.0179 at tt, 1.0075 at ss_cold, 1.0199 at ss_hot and 0.9957 at ff_hot, the summer gains alpha_u read 0.2142 to 0.2311, and the outer thresholds lie up to 9.4 mV inside their ideal places (threshold7 at tt). The bench took 1083 to 1272 CPU seconds a corner with eight to ten simulations on the cores (printed as model_cpu_s), about 15 minutes of it in the bisection, against about 7.8 minutes a corner with the comparator before the preamplifier.
+
+### Run time of the preamplified quantizer
+
+Every bench that holds the seven comparators runs slower with the preamplified quantizer. One run of the bisection deck (ten clocks, ss_hot, three decks side by side with six other simulations on the cores, a scratch folder with `rusage all` added) took 194 s with the present leaves against 106 s with those of commit b410cb7, with the same 3820 accepted time points and 19,100 to 19,500 iterations but 3126 circuit equations against 2421. The kit's rppd is an r3_cmc device with five internal equations, so the ladder's 94 units and the comparators' 28 resistors bring 610 of them. KLU took the same run to 124 s with the same decisions and summer gains within 1e-6, but in the model bench at ff_hot it stopped with a time step too small at vdd at 0.393 us, so the bisection keeps the default solver. The 30 offset samples at tt and ss_cold took 191 and 199 s each on average with eight to ten simulations on the cores, against 133 s in the sign-off run of commit ecadbd0, and the model bench 18 to 21 CPU minutes a corner against about 7.8.
+
+With those times the whole sign-off run would have reached about 130 minutes, so three benches were shortened, each by count or by a setting compared result by result:
+
+| Bench | Before | After | Comparison |
+|---|---|---|---|
+| quantizer_thresholds (model bench and channel block runs) | six runs over +-40 mV around each ideal threshold | five runs over +-20 mV, the same 1.25 mV | Each run starts afresh from its operating point, so while every threshold lies within 20 mV of its place the five runs are the first and the last four of the six, on the same inputs, and give the same thresholds and gains; the nominal thresholds lie within 9.4 mV of their places at every corner (section above). |
+| model bench, block runs | ota1_loop, ota2_loop, ota1_noise and the bisection one after another | the two loops side by side, then ota1_noise beside the bisection | The decks are the same and independent, so the figures are too. |
+| quantizer_offset | ten steps over +-256 mV, reltol 1e-4, eleven clocks a sample | eight steps over +-64 mV, reltol 1e-3, nine clocks a sample; a trip point within a step of either end of the range fails the run | Eight steps over +-64 mV alone (scratch clone, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 3`) gave every one of the 60 offsets at tt and ss_cold to the printed 0.01 mV (9.72 and 9.51 mV sigma, as above). With reltol 1e-3 as well (another scratch clone), 31 samples at the four corners (13 at tt, 12 at ss_cold, 3 at ss_hot and 3 at ff_hot) gave the same offsets but sample 8 at ss_cold (-5.75 to -6.25 mV) and sample 3 at ss_hot (3.25 to 2.75 mV), one search step each, and no run stopped; a sample took about 150 s against about 264 s with twelve to fourteen simulations on the cores. The samples that the sign-off run below adds are compared there. |
