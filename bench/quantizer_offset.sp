@@ -56,7 +56,7 @@ xlqb vdd qb qload
 * SOLVER
 * KLU takes a fifth off the run, most of which is spent on the clock generator's edges. The
 * tracking is quiet, so the step cap is 1 ns. reltol 1e-3, against the configuration's 1e-4, takes
-* about 40 % off; on 31 samples over the four corners it gave the same offsets but two, which
+* about 40 % off; on 45 samples over the four corners it gave the same offsets but two, which
 * moved by one search step (Records, section Run time of the preamplified quantizer).
 .option klu reltol=1e-3
 

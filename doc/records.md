@@ -654,4 +654,4 @@ With those times the whole sign-off run would have reached about 130 minutes, so
 |---|---|---|---|
 | quantizer_thresholds (model bench and channel block runs) | six runs over +-40 mV around each ideal threshold | five runs over +-20 mV, the same 1.25 mV | Each run starts afresh from its operating point, so while every threshold lies within 20 mV of its place the five runs are the first and the last four of the six, on the same inputs, and give the same thresholds and gains; the nominal thresholds lie within 9.4 mV of their places at every corner (section above). |
 | model bench, block runs | ota1_loop, ota2_loop, ota1_noise and the bisection one after another | the two loops side by side, then ota1_noise beside the bisection | The decks are the same and independent, so the figures are too. |
-| quantizer_offset | ten steps over +-256 mV, reltol 1e-4, eleven clocks a sample | eight steps over +-64 mV, reltol 1e-3, nine clocks a sample; a trip point within a step of either end of the range fails the run | Eight steps over +-64 mV alone (scratch clone, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 3`) gave every one of the 60 offsets at tt and ss_cold to the printed 0.01 mV (9.72 and 9.51 mV sigma, as above). With reltol 1e-3 as well (another scratch clone), 31 samples at the four corners (13 at tt, 12 at ss_cold, 3 at ss_hot and 3 at ff_hot) gave the same offsets but sample 8 at ss_cold (-5.75 to -6.25 mV) and sample 3 at ss_hot (3.25 to 2.75 mV), one search step each, and no run stopped; a sample took about 150 s against about 264 s with twelve to fourteen simulations on the cores. The samples that the sign-off run below adds are compared there. |
+| quantizer_offset | ten steps over +-256 mV, reltol 1e-4, eleven clocks a sample | eight steps over +-64 mV, reltol 1e-3, nine clocks a sample; a trip point within a step of either end of the range fails the run | Eight steps over +-64 mV alone (scratch clone, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 3`) gave every one of the 60 offsets at tt and ss_cold to the printed 0.01 mV (9.72 and 9.51 mV sigma, as above). With reltol 1e-3 as well (another scratch clone), 45 samples at the four corners (13 at tt, 12 at ss_cold, 10 at ss_hot and 10 at ff_hot, the last two against the eight-step deck at reltol 1e-4) gave the same offsets but sample 8 at ss_cold (-5.75 to -6.25 mV) and sample 3 at ss_hot (3.25 to 2.75 mV), one search step each, and no run stopped; a sample took about 150 s against about 264 s with twelve to fourteen simulations on the cores. The samples that the sign-off run below adds are compared there. |
