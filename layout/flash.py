@@ -122,19 +122,26 @@ class Sheet:
 
 # LADDER
 
-def ladder_string():
-    """Nodes of the rppd string of design/ladder.sp in order from vqrefn to vqrefp."""
-    following = {}
+def instance_lines(cell):
+    """Words of each instance line inside the subcircuit of design/CELL.sp, comments dropped."""
     inside = False
-    with open(os.path.join(ROOT, "design", "ladder.sp")) as netlist:
+    with open(os.path.join(ROOT, "design", cell + ".sp")) as netlist:
         for line in netlist:
             words = line.split(";")[0].split()
-            if words[:2] == [".subckt", "ladder"]:
+            if words[:2] == [".subckt", cell]:
                 inside = True
             elif words[:1] == [".ends"]:
                 inside = False
-            elif inside and words and words[0].lower().startswith("x") and "rppd" in words:
-                following[words[1]] = words[2]
+            elif inside and words and words[0].lower().startswith("x"):
+                yield words
+
+
+def ladder_string():
+    """Nodes of the rppd string of design/ladder.sp in order from vqrefn to vqrefp."""
+    following = {}
+    for words in instance_lines("ladder"):
+        if "rppd" in words:
+            following[words[1]] = words[2]
     string = ["vqrefn"]
     while string[-1] != "vqrefp":
         if string[-1] not in following or len(string) > len(following):
@@ -545,22 +552,14 @@ def draw_summer():
 def comparator_devices():
     """Instances of design/comparator.sp by name, as model, nets and sizes in um."""
     devices = {}
-    inside = False
-    with open(os.path.join(ROOT, "design", "comparator.sp")) as netlist:
-        for line in netlist:
-            words = line.split(";")[0].split()
-            if words[:2] == [".subckt", "comparator"]:
-                inside = True
-            elif words[:1] == [".ends"]:
-                inside = False
-            elif inside and words and words[0].lower().startswith("x"):
-                nets = [word for word in words[1:] if "=" not in word]
-                sizes = {}
-                for word in words[1:]:
-                    key, _, value = word.partition("=")
-                    if key in ("w", "l", "b"):
-                        sizes[key] = float(value.rstrip("u"))
-                devices[words[0]] = (nets[-1], nets[:-1], sizes)
+    for words in instance_lines("comparator"):
+        nets = [word for word in words[1:] if "=" not in word]
+        sizes = {}
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if key in ("w", "l", "b"):
+                sizes[key] = float(value.rstrip("u"))
+        devices[words[0]] = (nets[-1], nets[:-1], sizes)
     return devices
 
 

@@ -18,43 +18,43 @@ The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the 
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit ab829a2, the quantizer redesign's first landing (strobe inside the summer reset, 19-unit ladder ends, summer_gain with its load, crossing rows). That run ended with exit 2 on two items that were not yet on the open list, comparator_offset_sigma and the starved crossing runs; commit 780ea67 lists the first and raises the time-out of the second, and no clean-clone run of it was made (Records, section Quantizer redesign). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 5046093, the preamplified quantizer, unless the row names another run. That run does not pass: the comparator configuration's resolve-time run was starved at low priority past its 30-minute time-out, the quantizer bench stops at ss_cold, and the whole run takes longer than CI allows (Records, section Clean-clone sign-off run of commit 5046093). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 4.01 ns (3.95 ns in the comparator configuration) | ss_cold | extracted |
-| comparator_offset_sigma | <= 10 mV | 11.62 mV (sigma of 30 seeds; 7.68 mV on the samples of the 15-unit ladder), missed (open) | ff_hot at 1.08 V | extracted |
+| comparator_resolve_time | <= 10 ns | 2.20 ns (the comparator configuration's run timed out, open) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 2.55 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
 | ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
-| ota1_phase_margin | >= 60 deg | 63.1 deg | ff_hot | schematic |
-| ota1_hold_phase_margin | >= 45 deg | 53.9 deg | ff_hot | schematic |
-| ota1_cm_phase_margin | >= 45 deg | 71.3 deg | ss_cold | schematic |
+| ota1_phase_margin | >= 60 deg | 62.9 deg | ff_hot | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 51.6 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 70.8 deg | ss_cold | schematic |
 | ota2_dc_gain | >= 60 dB | 62.7 dB | ss_hot | schematic |
-| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
-| ota2_hold_phase_margin | >= 45 deg | 62.5 deg | ff_hot | schematic |
-| ota2_cm_phase_margin | >= 45 deg | 77.9 deg | ss_cold | schematic |
+| ota2_phase_margin | >= 60 deg | 79.8 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 56.5 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 77.2 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
-| dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
-| power | <= 700 uW | 349.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 66.04 dB (67.46 at tt, 68.27 at ss_cold, 67.11 at ff_hot), worst of eight seeds that each draw the seven comparator offsets anew, missed (open); from the model bench's own run on commit ad63d14 | ss_hot | model |
-| model_sndr_stretch | >= 72 dB | 66.04 dB, printed as a stretch row (same run) | ss_hot | model |
-| model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
-| dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at ff_hot (0.00 at tt, ss_cold and ss_hot) | ff_hot | extracted, DWA in the loop |
+| power | <= 700 uW | 424.3 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 70.11 dB (70.70 at tt, 71.13 at ss_cold, 70.61 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
+| model_sndr_stretch | >= 72 dB | 70.11 dB, printed as a stretch row | ff_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at ff_hot (0.00 at the others) | ff_hot | model against extracted |
+| dwa_self_check | 0 failures | 0 | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
 | dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
 | dwa_hold_slack | >= 0 ns | 0.26 ns | fast corner of the flow | logic, routed |
 | dwa_route_violations | 0 | 0 | | logic, routed |
 | dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB | ff_hot | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 5.89 ns | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 61.2 mV (sigma of 30 seeds; 44.5 mV least, at ss_cold), missed (open) | ss_hot | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB (0.056 at tt, 0.167 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 5.55 ns (7.73 at tt, 13.41 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 10.04 mV (sigma of 30 seeds; 9.49 to 9.72 at the other corners), from scratch runs of the design files of commit 225ce7f at reltol 1e-4 | ff_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
-| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0007 % | | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.1446 to 0.1598 | 0.1469 (0.1522 at most) | ff_hot | extracted summer, comparators and ladder |
-| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | not measured in that run, two of three runs starved at low priority (0.111 to 0.166 LSB at the five crossings in a run of commit 8e5cdf5) | three crossings | extracted |
+| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0005 % | | extracted ladder alone |
+| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2136 | ff_hot | extracted summer, comparators and ladder |
+| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.151 LSB (0.104 and 0.111 at the other two), scratch run of commit 225ce7f | ff_low_cold | extracted |
 
-DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and the Cs2 fault). The Cs2 fault is open again, because model_sndr now misses without it once the model draws the comparators per seed. The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run, and the planted ladder fault was caught. The planted faults of the modulator's configuration ran after the figures above and are given in the Records note where that run reached them. The figures of the overload and the loop fit are in the Records note too.
 
 ## Use
 
@@ -62,7 +62,7 @@ On a fresh machine with the kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOM
 
 | Command | What it does |
 |---|---|
-| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 50 minutes at tt and 70 at ss_cold on one thread, with the block runs for the model on a second process beside it for their first 10 minutes (CORNER=ss_cold for another corner) |
+| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes about 70 minutes on one thread at every corner, with the block runs for the model on a second process beside it for their first 10 minutes (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
 `make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 15 CPU minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:

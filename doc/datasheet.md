@@ -106,43 +106,43 @@ The model bench (`make bench BENCH=model`) finds the parameters at its corner fr
 
 ## Results
 
-Every value below comes from one clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit ab829a2, the quantizer redesign's first landing (strobe inside the summer reset, 19-unit ladder ends, summer_gain with its load, crossing rows). That run ended with exit 2 on two items that were not yet on the open list, comparator_offset_sigma and the starved crossing runs; commit 780ea67 lists the first and raises the time-out of the second, and no clean-clone run of it was made (Records, section Quantizer redesign). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 5046093, the preamplified quantizer, unless the row names another run. That run does not pass: the comparator configuration's resolve-time run was starved at low priority past its 30-minute time-out, the quantizer bench stops at ss_cold, and the whole run takes longer than CI allows (Records, section Clean-clone sign-off run of commit 5046093). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 4.01 ns (3.95 ns in the comparator configuration) | ss_cold | extracted |
-| comparator_offset_sigma | <= 10 mV | 11.62 mV (sigma of 30 seeds; 7.68 mV on the samples of the 15-unit ladder), missed (open) | ff_hot at 1.08 V | extracted |
+| comparator_resolve_time | <= 10 ns | 2.20 ns (the comparator configuration's run timed out, open) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 2.55 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
 | ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
-| ota1_phase_margin | >= 60 deg | 63.1 deg | ff_hot | schematic |
-| ota1_hold_phase_margin | >= 45 deg | 53.9 deg | ff_hot | schematic |
-| ota1_cm_phase_margin | >= 45 deg | 71.3 deg | ss_cold | schematic |
+| ota1_phase_margin | >= 60 deg | 62.9 deg | ff_hot | schematic |
+| ota1_hold_phase_margin | >= 45 deg | 51.6 deg | ff_hot | schematic |
+| ota1_cm_phase_margin | >= 45 deg | 70.8 deg | ss_cold | schematic |
 | ota2_dc_gain | >= 60 dB | 62.7 dB | ss_hot | schematic |
-| ota2_phase_margin | >= 60 deg | 79.9 deg | ff_hot | schematic |
-| ota2_hold_phase_margin | >= 45 deg | 62.5 deg | ff_hot | schematic |
-| ota2_cm_phase_margin | >= 45 deg | 77.9 deg | ss_cold | schematic |
+| ota2_phase_margin | >= 60 deg | 79.8 deg | ff_hot | schematic |
+| ota2_hold_phase_margin | >= 45 deg | 56.5 deg | ff_hot | schematic |
+| ota2_cm_phase_margin | >= 45 deg | 77.2 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.11 %FS (one step of the mean over 256 clocks) | tt | extracted, DWA in the loop |
-| dc_error | <= 0.5 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | extracted, DWA in the loop |
-| power | <= 700 uW | 349.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 66.04 dB (67.46 at tt, 68.27 at ss_cold, 67.11 at ff_hot), worst of eight seeds that each draw the seven comparator offsets anew, missed (open); from the model bench's own run on commit ad63d14 | ss_hot | model |
-| model_sndr_stretch | >= 72 dB | 66.04 dB, printed as a stretch row (same run) | ss_hot | model |
-| model_agreement | <= 0.3 %FS | 0.11 %FS at tt, ss_cold and ff_hot (0.00 at ss_hot) | tt | model against extracted |
-| dwa_self_check | 0 failures | 0 of 24,516 checks | tt | logic |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at ff_hot (0.00 at tt, ss_cold and ss_hot) | ff_hot | extracted, DWA in the loop |
+| power | <= 700 uW | 424.3 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 70.11 dB (70.70 at tt, 71.13 at ss_cold, 70.61 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
+| model_sndr_stretch | >= 72 dB | 70.11 dB, printed as a stretch row | ff_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at ff_hot (0.00 at the others) | ff_hot | model against extracted |
+| dwa_self_check | 0 failures | 0 | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
 | dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
 | dwa_hold_slack | >= 0 ns | 0.26 ns | fast corner of the flow | logic, routed |
 | dwa_route_violations | 0 | 0 | | logic, routed |
 | dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB | ff_hot | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 5.89 ns | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 61.2 mV (sigma of 30 seeds; 44.5 mV least, at ss_cold), missed (open) | ss_hot | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB (0.056 at tt, 0.167 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 5.55 ns (7.73 at tt, 13.41 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 10.04 mV (sigma of 30 seeds; 9.49 to 9.72 at the other corners), from scratch runs of the design files of commit 225ce7f at reltol 1e-4 | ff_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
-| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0007 % | | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.1446 to 0.1598 | 0.1469 (0.1522 at most) | ff_hot | extracted summer, comparators and ladder |
-| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | not measured in that run, two of three runs starved at low priority (0.111 to 0.166 LSB at the five crossings in a run of commit 8e5cdf5) | three crossings | extracted |
+| ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0005 % | | extracted ladder alone |
+| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2136 | ff_hot | extracted summer, comparators and ladder |
+| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.151 LSB (0.104 and 0.111 at the other two), scratch run of commit 225ce7f | ff_low_cold | extracted |
 
-DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught (ladder, amplifier, DWA and the Cs2 fault). The Cs2 fault is open again, because model_sndr now misses without it once the model draws the comparators per seed. The figures of the corner crossings, the overload and the loop fit are in the Records note.
+DRC and LVS of the three leaves passed in the same run, and the planted ladder fault was caught. The planted faults of the modulator's configuration ran after the figures above and are given in the Records note where that run reached them. The figures of the overload and the loop fit are in the Records note too.
 
 ## Loop coefficients and overload
 
@@ -152,7 +152,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone sign-off run of commit 3bb1959, extracted leaves, before the strobe moved inside the summer reset, the ladder ends became 19 units and the offset deck moved to the channel's timing; they were not regenerated from the runs of commits ab829a2 and ecadbd0. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
+The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes and the model spectrum come from the clean-clone run of commit 5046093, extracted leaves, and the offset distribution from OFFSET_SOURCE. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
@@ -162,13 +162,13 @@ The mid-rail transmission gate at L = 0.13 um peaks near 49 kohm at ss_cold, and
 
 The channel at tt with the DWA in the loop, for a DC input at half of full scale. Clock 32 is where the mean starts to be counted.
 
-![Model output spectrum at ss_hot](img/model_spectrum.png)
+![Model output spectrum at ff_hot](img/model_spectrum.png)
 
-The model's output for the half-scale tone at ss_hot, then the worst corner, with the seed that gave the worst SNDR of the eight (64.40 dB, run of commit 3bb1959; the run of commit ab829a2 reads 69.72 dB there and 69.66 dB at ff_hot). Both runs drew the comparators once for all eight seeds, before the bench drew them per seed. At tt, where each impairment was also run alone (Records, section Model), the drawn thresholds take most of the loss, and the same is expected here from their larger offsets (53.5 mV rms against 42.2 mV at tt); the breakdown was not run at ss_hot.
+The model's output for the half-scale tone at ff_hot, the worst corner, with the seed that gave the worst SNDR of the eight (70.11 dB, seed 8), whose seven comparator offsets are drawn at 10.04 mV sigma.
 
 ![Quantizer offset distribution](img/quantizer_offset.png)
 
-The offset of the middle comparator referred to the summer input, 30 seeds at each corner, against the +-12 mV of our own row (grey band).
+The offset of the middle comparator referred to the summer input, 30 seeds at each corner. The grey band marks +-12 mV, the limit of our own row on the sigma.
 
 ## Corner crossings
 
@@ -197,4 +197,4 @@ Power at 1.2 V, typical, 27 C is in the results above. It counts every bench sou
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the sign-off run of commit 3bb1959 it took 45.5 to 49.9 CPU minutes at tt, ss_hot and ff_hot and 69.1 at ss_cold, which is the longest path of the run. The channel bench also runs the model's block runs, about 7 CPU minutes, on a second process beside it. The model bench took 18 to 21 CPU minutes a corner with eight to ten simulations on the cores, about 15 of them in the threshold bisection (runs of commit 225ce7f, before the bisection was cut from six runs to five). The whole sign-off run took 95.3 minutes of wall time on the eight cores with a record run of our own beside it, and 78.3 and 80.8 minutes in the clean-clone runs of commits 74115cf and a363c3e with nothing else on the machine. The Records note gives the time of each bench before and after this revision.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with its step capped at 1 ns and gear integration at reltol 1e-3. In the clean-clone run of commit 5046093 it took 67 to 73 CPU minutes a corner, and the channel bench's block runs for the model, about 15 CPU minutes, run beside it. The model bench takes about 15 CPU minutes a corner, most of it in the threshold bisection. Every bench that holds the seven comparators runs 1.5 to 5 times longer than with the comparator before the preamplifier, because the kit's rppd brings five internal equations a resistor, and the whole sign-off run no longer fits the time that CI allows (ci_wall_time in signoff/pending). The Records note gives the time of each bench before and after each revision.

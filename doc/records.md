@@ -616,20 +616,22 @@ The channel at tt ran through on the schematic with dc_error 0.1116 %FS and 425.
 
 The three leaves were then drawn by layout/flash.py. The comparator is 3426 um2 (against 5077 um2 before): the four rppd resistors stand in one row above the transistors, the two loads side by side across the axis with a tail outside each, the two input pairs form one cross-coupled quad with their centroids on the axis, and the latch input pair shares the quad's rows. Its extraction holds 74 devices and 334 fF of wiring, 10.8 and 11.0 fF on sp and sn, 24.9 and 25.1 fF on ap and an, with no coupling from ckq to any of them. The summer array is built from its unit counts with each group's centroid at the centre of its half. The ladder drawing now follows the string and tap nodes of design/ladder.sp, so it draws any segment length, and its references leave the row sideways: the 9-unit ends that failed DRC and LVS before had put the tap capacitors' vss straps across the reference routes, and every end count from 9 to 20 then drew clean.
 
-The first drawing of the comparator, with the PMOS loads, stopped the quantizer bench at ss_cold at its reltol of 1e-3 (time step too small at node vdd at 6.815 us, where the strobe ends after gear had stretched its step to about 0.45 ns). Run directly in ngspice on signoff's deck, a 0.25 ns step cap and trtol = 1 carried it through (17 and 21 minutes against about 11), while a 0.5 ns cap, rshunt = 1e10 and a 1 nF supply capacitor stopped it earlier, and reltol 1e-4 ran through. The final drawing runs through at the deck's own settings at every corner, so no setting was changed (Design failures, section Quantizer).
+The first drawing of the comparator, with the PMOS loads, stopped the quantizer bench at ss_cold at its reltol of 1e-3 (time step too small at node vdd at 6.815 us, where the strobe ends after gear had stretched its step to about 0.45 ns). Run directly in ngspice on signoff's deck, a 0.25 ns step cap and trtol = 1 carried it through (17 and 21 minutes against about 11), while a 0.5 ns cap, rshunt = 1e10 and a 1 nF supply capacitor stopped it earlier, and reltol 1e-4 ran through. The final drawing ran through at the deck's own settings with 23-unit ladder ends, but with the final 35-unit ends it stops at ss_cold at 6.175 us (section Clean-clone sign-off run of commit 5046093 below), so no setting has been changed yet (Design failures, section Layout).
 
-With the drawn and extracted leaves (`signoff sim signoff/dsm.toml BENCH --corner C -j N` and `signoff run signoff/NAME.toml -j 1`; quantizer_input_offset at tt and ss_cold on commit 225ce7f, the rest in scratch clones of the same design files, whose runs were lost with their machine after their figures were written down):
+With the drawn and extracted leaves (`signoff sim signoff/dsm.toml BENCH --corner C -j N` and `signoff run signoff/NAME.toml -j 1`; quantizer_input_offset at tt and ss_cold on commit 225ce7f, the quantizer bench at tt in the clean-clone run of commit 5046093, the rest in scratch clones of the same design files, whose runs were lost with their machine after their figures were written down):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | quantizer_input_offset, 30 samples | <= 12 mV | 9.72 | 9.51 | 9.49 | 10.04 |
-| threshold_error_lsb | <= 0.25 LSB | in the sign-off run below | in the sign-off run below | 0.167 | 0.151 |
-| p2r_margin_ns | >= 1 ns | in the sign-off run below | in the sign-off run below | 13.41 | 5.55 |
+| threshold_error_lsb | <= 0.25 LSB | 0.056 | stops (section below) | 0.167 | 0.151 |
+| p2r_margin_ns | >= 1 ns | 7.73 | stops (section below) | 13.41 | 5.55 |
 | summer_gain | 0.2123 to 0.2345 | 0.2214 | 0.2268 | 0.2282 | 0.2136 |
 | comparator_resolve_time | <= 10 ns | | 2.20 | | |
 | comparator_offset, 30 samples, 1.08 V, two-unit ladder segments | <= 10 mV | | 2.16 | | 2.20 |
 
 The channel with the drawn leaves and the 23-unit ends ran through at tt and ss_cold (58 minutes of wall time at ss_cold with eight to nine simulations on the eight cores): dc_error 0.1116 %FS at both, model_gap_pct 0.1116 at both, sel_late_moves 0, power 424.57 uW at tt. With the final ladder, the loop's path fit (`make overload_reference`) read a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold, so x2 now peaks at the 114 mV of the ideal loop at ss_cold and 5 % above it at tt. The overload runs with the drawn leaves of the final design were started in a scratch clone and lost with its machine before they ended; they were not run again (overload_recovery in signoff/pending).
+
+At the three crossings of the crossings configuration (`signoff sim signoff/crossings.toml quantizer --corner ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs -j 3`, this checkout at commit 225ce7f), quantizer_threshold_error read 0.151 LSB at ff_low_cold (thresholds 5.9 % wide), 0.104 at ss_low_cold_bcs and 0.111 at ff_high_hot_wcs, with p2r margins of 5.83, 8.64 and 7.10 ns, and no bounce. Each run took about 34 CPU minutes with five to eleven simulations on the cores.
 
 ### Model over draws of the preamplified quantizer
 
@@ -655,3 +657,16 @@ With those times the whole sign-off run would have reached about 130 minutes, so
 | quantizer_thresholds (model bench and channel block runs) | six runs over +-40 mV around each ideal threshold | five runs over +-20 mV, the same 1.25 mV | Each run starts afresh from its operating point, so while every threshold lies within 20 mV of its place the five runs are the first and the last four of the six, on the same inputs, and give the same thresholds and gains; the nominal thresholds lie within 9.4 mV of their places at every corner (section above). |
 | model bench, block runs | ota1_loop, ota2_loop, ota1_noise and the bisection one after another | the two loops side by side, then ota1_noise beside the bisection | The decks are the same and independent, so the figures are too. |
 | quantizer_offset | ten steps over +-256 mV, reltol 1e-4, eleven clocks a sample | eight steps over +-64 mV, reltol 1e-3, nine clocks a sample; a trip point within a step of either end of the range fails the run | Eight steps over +-64 mV alone (scratch clone, `signoff sim signoff/dsm.toml quantizer_offset --corner C -j 3`) gave every one of the 60 offsets at tt and ss_cold to the printed 0.01 mV (9.72 and 9.51 mV sigma, as above). With reltol 1e-3 as well (another scratch clone), 45 samples at the four corners (13 at tt, 12 at ss_cold, 10 at ss_hot and 10 at ff_hot, the last two against the eight-step deck at reltol 1e-4) gave the same offsets but sample 8 at ss_cold (-5.75 to -6.25 mV) and sample 3 at ss_hot (3.25 to 2.75 mV), one search step each, and no run stopped; a sample took about 150 s against about 264 s with twelve to fourteen simulations on the cores. The samples that the sign-off run below adds are compared there. |
+
+### Clean-clone sign-off run of commit 5046093
+
+`bash .ci/run` on a clean clone of commit 5046093 (empty HOME, CI=true, nothing else on the machine but a sampler of our own that read the simulators' CPU times from /proc every 10 s from minute 38) started at 13:19:50. It cannot pass: the comparator configuration failed, and the quantizer bench stopped at ss_cold. What it printed, in the order it came:
+
+- pytest: 100 passed and 1 expected failure in 29 s; the lock passed.
+- Ladder configuration: PASS, ladder_tap_error 0.0005 % of a segment, DRC and LVS clean, and the planted ladder fault caught. Summer configuration: PASS, summer_gain 0.2136 at ff_hot at least, DRC and LVS of the three leaves clean.
+- Comparator configuration: FAIL. Its comparator_delay at ss_cold, run at low priority beside the channel, had not finished when the default 30-minute time-out ended it; the same deck in the modulator's configuration at normal priority took 10.6 minutes and read 2.2016 ns. Its time-out is now 120 minutes, as the crossings configuration's is, which was not run again.
+- comparator_offset (30 seeds, 1.08 V): sigma 2.412 mV at tt, 2.399 at ss_cold, 2.439 at ss_hot and 2.554 at ff_hot, against 10 mV. Its 120 samples took 50 to 142 s each (85 s on average, 157 minutes in all) from minute 0.6 to minute 43, against about 35 CPU minutes before.
+- Amplifiers, schematic: ota1 gain 63.60 dB at least (ss_hot), phase margin 62.94 deg (ff_hot), hold-phase margin 51.55 deg (ff_hot), common-mode margin 70.81 deg (ss_cold); ota2 62.67 dB, 79.82, 56.48 and 77.25 deg at the same corners; ota1_noise 23.99 uV at ss_hot; clock_nonoverlap 1.644 ns at ff_hot.
+- model_sndr: 70.70 dB at tt, 71.13 at ss_cold, 70.61 at ss_hot and 70.11 at ff_hot, each the figure of the scratch runs above to the printed digit, so the five-run bisection gave the thresholds of the six-run one at the three corners where both ran.
+- Channel with the DWA in the loop: dc_error 0.0000 %FS at tt, ss_cold and ss_hot and 0.1116 at ff_hot, model_gap_pct the same, sel_late_moves 0 at every corner, power 424.26 uW at tt (327.13 at ss_cold, 363.25 at ss_hot, 525.87 at ff_hot). The four channels took 67 to 73 CPU minutes each and ended between minutes 81 and 85.
+- quantizer: threshold_error_lsb 0.0562 at tt, 0.1666 at ss_hot and 0.1510 at ff_hot, p2r margins 7.73, 13.41 and 5.55 ns, the tt figure new and the others those of the scratch runs. Each run took about 34 CPU minutes. At ss_cold the run stopped with a time step too small at node vdd at 6.175 us, on the rising ramp, after about 11 CPU minutes, and signoff read a threshold error of 2.05 LSB from the truncated record. The scratch runs before the ladder's ends became 35 units had run through at ss_cold, so the note that the final drawing runs through at every corner was wrong (quantizer_threshold_error in signoff/pending).
