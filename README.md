@@ -48,7 +48,7 @@ The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
 | quantizer_threshold_error (own) | <= 0.25 LSB | 0.151 LSB (0.056 at tt, 0.167 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
 | quantizer_reset_margin (own) | >= 1 ns | 5.55 ns (7.73 at tt, 13.41 at ss_hot); at ss_cold the bench stops (open) | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 10.04 mV (sigma of 30 seeds; 9.49 to 9.72 at the other corners), from scratch runs of the design files of commit 225ce7f at reltol 1e-4 | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 10.04 mV (sigma of 30 seeds; 9.46 to 9.73 at the other corners) | ff_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0005 % | | extracted ladder alone |
 | summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2136 | ff_hot | extracted summer, comparators and ladder |

@@ -670,3 +670,5 @@ With those times the whole sign-off run would have reached about 130 minutes, so
 - model_sndr: 70.70 dB at tt, 71.13 at ss_cold, 70.61 at ss_hot and 70.11 at ff_hot, each the figure of the scratch runs above to the printed digit, so the five-run bisection gave the thresholds of the six-run one at the three corners where both ran.
 - Channel with the DWA in the loop: dc_error 0.0000 %FS at tt, ss_cold and ss_hot and 0.1116 at ff_hot, model_gap_pct the same, sel_late_moves 0 at every corner, power 424.26 uW at tt (327.13 at ss_cold, 363.25 at ss_hot, 525.87 at ff_hot). The four channels took 67 to 73 CPU minutes each and ended between minutes 81 and 85.
 - quantizer: threshold_error_lsb 0.0562 at tt, 0.1666 at ss_hot and 0.1510 at ff_hot, p2r margins 7.73, 13.41 and 5.55 ns, the tt figure new and the others those of the scratch runs. Each run took about 34 CPU minutes. At ss_cold the run stopped with a time step too small at node vdd at 6.175 us, on the rising ramp, after about 11 CPU minutes, and signoff read a threshold error of 2.05 LSB from the truncated record. The scratch runs before the ladder's ends became 35 units had run through at ss_cold, so the note that the final drawing runs through at every corner was wrong (quantizer_threshold_error in signoff/pending).
+- quantizer_offset, the deck of eight steps over +-64 mV at reltol 1e-3: sigma 9.732 mV at tt, 9.533 at ss_cold, 9.456 at ss_hot and 10.044 at ff_hot, against 12 mV. Against the same seeds at reltol 1e-4 (the ten-step deck at tt and ss_cold, all 30, and the eight-step deck at ss_hot and ff_hot, the first 10), 76 of 80 offsets are the same and four moved by one step of 0.5 mV (sample 18 at tt, 8 and 29 at ss_cold, 3 at ss_hot); the sigmas at reltol 1e-4 were 9.725, 9.515, 9.49 and 10.04 mV. No run stopped. The 120 samples ran from about minute 86 to minute 116.
+- The spec stage ended after 6779 s (113 minutes) with 25 of its 27 items passed, the two others being the quantizer rows at ss_cold.
