@@ -673,6 +673,6 @@ With those times the whole sign-off run would have reached about 130 minutes, so
 - quantizer_offset, the deck of eight steps over +-64 mV at reltol 1e-3: sigma 9.732 mV at tt, 9.533 at ss_cold, 9.456 at ss_hot and 10.044 at ff_hot, against 12 mV. Against the same seeds at reltol 1e-4 (the ten-step deck at tt and ss_cold, all 30, and the eight-step deck at ss_hot and ff_hot, the first 10), 76 of 80 offsets are the same and four moved by one step of 0.5 mV (sample 18 at tt, 8 and 29 at ss_cold, 3 at ss_hot); the sigmas at reltol 1e-4 were 9.725, 9.515, 9.49 and 10.04 mV. No run stopped. The 120 samples ran from about minute 86 to minute 116.
 - The spec stage ended after 6779 s (113 minutes) with 25 of its 27 items passed, the two others being the quantizer rows at ss_cold.
 - Crossings configuration: its first two quantizer runs, at low priority beside the modulator's runs from minute 0, had about 13 CPU minutes each when their 120-minute time-out ended them at minute 120, and the third started then; the quantizer bench needs about 34 CPU minutes a crossing. Its figures are those of the scratch run of commit 225ce7f (section Preamplified quantizer).
-- The faults stage began at minute 113 and reran the model bench at two corners at a time for the Cs2 fault; at minute 145, when this note was written, its second pair was still running, and the run's last line was not read before the session ended.
+- The faults stage began at minute 113, reran the model bench at two corners at a time for the Cs2 fault, and caught all three planted faults in 1883 s, the Cs2 fault included now that model_sndr passes without it. The modulator's configuration ended at minute 145 with SIGNOFF FAIL on the two quantizer rows at ss_cold, which were not on the open list of that commit. The crossings configuration's third run was still going then, so the run's own last line and exit code were not read.
 
 The quantizer bench at ss_cold was then run with each of the two settings that had carried the earlier drawing past its stop, in scratch clones of commit 1ec4321 side by side (`signoff sim signoff/dsm.toml quantizer --corner ss_cold`, the deck edited). With the step capped at 0.25 ns instead of 1 ns it ran through in about 44 CPU minutes and read threshold_error_lsb 0.1666 and p2r_margin_ns 10.47 ns; with trtol = 1 it had run 42 CPU minutes without stopping when this note was written. Neither setting has been compared at the other corners and crossings, so the deck is unchanged.
