@@ -43,9 +43,9 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | dwa | data-weighted averaging of the seven DAC units in SystemVerilog (rtl/dwa.sv), between q and sel |
 | model | real-number SystemVerilog model of the loop (model/dsm_model.sv), with its parameters from block runs at each corner |
 
-The comparator's preamplifier subtracts the tap pair from the summer's output in two equal pairs on equal rppd tails and loads, so each threshold is a ratio of like devices at every corner, and its gain of 3.4 to 4.6 at balance (2.4 to 3.1 at the outer thresholds) divides the latch's offset. It keeps the latch's kickback off the summing node, so the summer needs no hold capacitance. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.2136 to 0.2282 over the corners (summer_gain, summer configuration). The ladder's end resistors are 35 core units and its core segments three, so the taps ask for a gain of 21/94 = 0.2234, near the middle of that span. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node drains to vcm before the node floats again.
+The comparator's preamplifier subtracts the tap pair from the summer's output in two equal pairs on equal rppd tails and loads, so each threshold is a ratio of like devices at every corner, and its gain of 3.4 to 4.6 at balance (2.4 to 3.1 at the outer thresholds; schematic runs, Records, section Preamplified quantizer) divides the latch's offset. It keeps the latch's kickback off the summing node, so the summer needs no hold capacitance. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.2136 to 0.2282 over the corners (summer_gain, summer configuration: 0.2136 at ff_hot in the clean-clone run of commit 5046093, the others from scratch runs of the same design files, Records, section Preamplified quantizer). The ladder's end resistors are 35 core units and its core segments three, so the taps ask for a gain of 21/94 = 0.2234, near the middle of that span. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node drains to vcm before the node floats again.
 
-The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator (3426 um2, 74 extracted devices) is two mirror halves whose axis crossings swap layers, so both sides carry the same wiring (10.8 and 11.0 fF on sp and sn). The two preamplifier pairs form one cross-coupled quad with its centroids on the axis, the latch input pair shares the quad's rows, and the four rppd stand in one row above, the loads side by side across the axis with a tail outside each. The ladder is one row of equal rppd units following the string and tap nodes of the schematic, with two shorted dummies at each end and its references leaving the row sideways. The summer is built from its unit counts, with a dummy ring, the sp units in one half and the sn units in the other, each group's centroid at the centre of its half.
+The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator (3425.7 um2 in the clean-clone run of commit 5046093, 74 extracted devices) is two mirror halves whose axis crossings swap layers, so both sides carry the same wiring (10.8 and 11.0 fF on sp and sn in its extraction, Records, section Preamplified quantizer). The two preamplifier pairs form one cross-coupled quad with its centroids on the axis, the latch input pair shares the quad's rows, and the four rppd stand in one row above, the loads side by side across the axis with a tail outside each. The ladder is one row of equal rppd units following the string and tap nodes of the schematic, with two shorted dummies at each end and its references leaving the row sideways. The summer is built from its unit counts, with a dummy ring, the sp units in one half and the sn units in the other, each group's centroid at the centre of its half.
 
 ![Comparator layout](img/comparator.png)
 
