@@ -32,6 +32,9 @@ xl13 rstdb 0 cap_cmim w=5.7u l=5.7u
 .tran 10p 500n 0 10p
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 run
 
 * Third clock: clk falls near 400.7 ns and rises again near 478.9 ns.

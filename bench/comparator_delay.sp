@@ -78,6 +78,9 @@ xlqb vdd qb qload
 .csparam period={period}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(q) v(qb) v(ckq) v(vdut) v(sp) v(sn) i(vdut)
 run
 let half = 0.5*v(vdut)[0]

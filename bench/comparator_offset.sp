@@ -59,17 +59,26 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq vdd q qload
 xlqb vdd qb qload
 
+* KLU factors the matrix in a fourteenth of the time of the default solver (Records, section
+* Threads and solver).
+.option klu
 .tran 0.05n 40n 0 0.05n
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(q) v(qb)
 * BINARY SEARCH
 * q high means the input beat the comparator's own threshold, so the trip point lies below.
-* 10 steps over +-40 mV leave 0.08 mV of resolution.
-let lo = -40m
-let hi = 40m
+* 6 steps over +-10 mV leave 0.31 mV of resolution, a 32nd of the 10 mV row. Each trial starts
+* afresh from its operating point, so for a trip point inside +-10 mV these are the first eight
+* trials of the former 10 steps over +-40 mV less the two at 20 and 10 mV; the largest of 120
+* samples was 5.74 mV (Records, section Threads and solver).
+let lo = -10m
+let hi = 10m
 let step = 0
-while step < 10
+while step < 6
   let mid = 0.5*(lo+hi)
   alterparam vin = $&mid
   reset
@@ -85,7 +94,12 @@ while step < 10
   end
   let step = step + 1
 end
+* An unbracketed trip point prints no offset, so the sample gives no value and the row fails.
 let offset_mv = 500*(lo+hi)
-echo "offset_mv = $&offset_mv"
+if abs(offset_mv) > 9.9
+  echo "Error: the trip point $&offset_mv mV lies outside the search range of +-10 mV"
+else
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

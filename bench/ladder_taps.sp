@@ -18,6 +18,9 @@ xdut vqrefp vqrefn 0 t1 t2 t3 t4 t5 t6 t7 ladder
 .csparam core_units={core_units}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save i(vqp) v(vqrefp) v(vqrefn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 run
 let units = 2*end_units + core_units

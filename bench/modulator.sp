@@ -24,7 +24,9 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 * Gear at reltol 1e-3 runs this transient about twice as fast as the configuration's 1e-4.
 * A 1 Tohm shunt on every node helps it through the supply ramp. Trapezoidal integration
 * stopped there with a time step too small at vdd.
-.option method=gear reltol=1e-3 rshunt=1e12
+* KLU factors the matrix in a fourteenth of the time of the default solver (Records, section
+* Threads and solver).
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 .save v(clk) v(rst) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(supsrc) v(clksrc) v(rstsrc)
 + i(vsup) i(vclk) i(vrst) i(vrefp) i(vrefn) i(vqrefp) i(vqrefn) i(vcm) i(vcmx)
@@ -39,6 +41,9 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 .tran {period/8} {release + 292*period} 0 {tmax}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 * XSPICE lowers trtol from 7 to 1 when the deck holds any A device, which took 84 % more time
 * points on the first 36 clocks. xtrtol keeps the channel at the default it was tuned with.
 set xtrtol=7

@@ -152,6 +152,9 @@ bfp fbp 0 v = v(vcmx) - 0.05*v(tfb)*(v(oap) - v(oan))
 bfn fbn 0 v = v(vcmx) + 0.05*v(tfb)*(v(oap) - v(oan))
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 * CLOCKED LEVELS
 * The OTA's CMFB switches are clocked, the network is held in phase 2 with its summing nodes
 * on vcmx, and the inputs are driven from the feedback nodes. The chokes are made small and

@@ -20,7 +20,9 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 + q0 q1 q2 q3 q4 q5 q6 q0 q1 q2 q3 q4 q5 q6 dsm_core
 
 * Same solver settings and step cap as the channel bench, for the same reasons.
-.option method=gear reltol=1e-3 rshunt=1e12
+* KLU factors the matrix in a fourteenth of the time of the default solver (Records, section
+* Threads and solver).
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 .save v(clk) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xquant.sp) v(xdut.xquant.sn)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
@@ -28,6 +30,9 @@ xdut vdd 0 inp inn vrefp vrefn vqrefp vqrefn vcm vcmx ibias clk rst
 .tran {period/32} {overload_end + 64*period} 0 1n
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 run
 
 * STATES AT THE END OF EACH PHASE 1

@@ -61,11 +61,17 @@ xl6 vdd q6 qload
 * reltol 1e-3, against the configuration's 1e-4, halves the run time. At tt and ss_hot it placed
 * every one of the fourteen transitions on the same clock and at the same y (within 1 uV) as 1e-4,
 * and moved the p2r margins by up to 0.17 ns (Records, section Run time).
-.option reltol=1e-3
-.tran 1n {tstop} 0 1n
+* The step is capped at 0.25 ns: with 1 ns, gear stretched its step through the strobe and stopped
+* at ss_cold with a time step too small at vdd. KLU factors the matrix in a fourteenth of the
+* default solver's time (Records, section Threads and solver).
+.option klu reltol=1e-3
+.tran 1n {tstop} 0 0.25n
 .csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(ckq) v(p2r) v(p1d) v(vdd) v(ua) v(ub) v(x1a) v(x1b) v(x2a) v(x2b) v(xq.sp) v(xq.sn) v(xq.t1) v(xq.t4) v(xq.t7)
 run
 

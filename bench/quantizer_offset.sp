@@ -54,32 +54,39 @@ xlqb vdd qb qload
 .include clock_phases.inc
 
 * SOLVER
-* KLU takes a fifth off the run, most of which is spent on the clock generator's edges. The
+* KLU takes 43 % off the run on one thread (Records, section Threads and solver). The
 * tracking is quiet, so the step cap is 1 ns. reltol 1e-3, against the configuration's 1e-4, takes
 * about 40 % off; on 45 samples over the four corners it gave the same offsets but two, which
 * moved by one search step (Records, section Run time of the preamplified quantizer).
 .option klu reltol=1e-3
 
-* Clock 0 settles at u = 0 and clock k (1 to 8) is trial k. The run stops 25 ns after each
+* Clock 0 settles at u = 0 and clock k (1 to 6) is trial k. The run stops 25 ns after each
 * clk fall, past the read at every corner, and resumes with the next u.
-.tran 0.5n {9*period} 0 1n
+.tran 0.5n {7*period} 0 1n
 .csparam period={period}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(q) v(qb) v(ckq) v(vdd)
 
 * BINARY SEARCH
 * q high means u beat the comparator's threshold, so the trip point lies below.
-* 8 steps over +-64 mV leave 0.5 mV of resolution, a 24th of the 12 mV row. A trip point within
-* a step of either end of the range was not bracketed, so the run fails.
+* 6 steps over +-32 mV leave 1 mV of resolution, a 12th of the 12 mV row; the largest of the
+* 120 offsets was 19.25 mV (Records, section Threads and solver). A trip point within a step of
+* either end of the range was not bracketed.
 * q is read 15.4 ns after the strobe, well past the comparator's resolve time (4 ns at ss_cold). A trial
 * that has not reached a rail by then is an error, never a decision.
-let lo = -64m
-let hi = 64m
+* A failed trial or an unbracketed trip point prints no offset, so the sample gives no value and
+* the row fails.
+let lo = -32m
+let hi = 32m
+let bad = 0
 * A stop condition fires again at every later point until it is deleted. The first stop prints
 * the operating point's stale Newton message, which is not a failure.
 let step = 0
-while step < 8
+while step < 6
   let tfall = (step + 1.5)*period
   let tstop = tfall + 25n
   stop when time > $&tstop
@@ -94,16 +101,19 @@ while step < 8
   meas tran tstrobe when v(ckq)=$&half rise=1 from=$&tfall
   if tstrobe < tfall
     echo "Error: trial $&step has no strobe"
+    let bad = 1
   end
   let tread = tstrobe + 15.4n
   if tread > tstop
     echo "Error: trial $&step read at $&tread s, after the stop"
+    let bad = 1
   end
   meas tran qread find v(q) at=$&tread
   meas tran qbread find v(qb) at=$&tread
   let qdiff = qread - qbread
   if abs(qdiff) < 1.8*half
     echo "Error: trial $&step not resolved at the read, q - qb = $&qdiff V"
+    let bad = 1
   end
   let mid = 0.5*(lo+hi)
   if qdiff > 0
@@ -119,13 +129,17 @@ while step < 8
   alter vun dc = $&vn
   let step = step + 1
 end
-if lo < -63.9m
+if lo < -31.9m
   echo "Error: the trip point lies below the search range"
+  let bad = 1
 end
-if hi > 63.9m
+if hi > 31.9m
   echo "Error: the trip point lies above the search range"
+  let bad = 1
 end
 let offset_mv = 500*(lo+hi)
-echo "offset_mv = $&offset_mv"
+if bad = 0
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

@@ -5,7 +5,7 @@ quantizer thresholds and summer gains, seven bisections at the loop's common mod
 .param period=156.25n
 .param xcm1=0.6 xcm2=0.6
 .param nclk=10
-.param win=20m ntrial=5
+.param win=20m ntrial=4
 .param u1=-0.342857 u2=-0.228571 u3=-0.114286 u4=0 u5=0.114286 u6=0.228571 u7=0.342857
 .param x1g=0.1 x2g=0.2
 
@@ -71,11 +71,16 @@ xl5 vdd q5 qload
 xl6 vdd q6 qload
 
 * The quantizer bench's reltol of 1e-3 placed every transition of its ramp within 1 uV of 1e-4.
+* KLU stopped this deck with a time step too small at vdd at ff_hot and at ss_cold, so it keeps
+* the default solver (Records, section Threads and solver).
 .option reltol=1e-3
 .tran 1n {nclk*period} 0 1n
 .csparam win={win} ntrial={ntrial}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(p1d) v(xq.sp) v(xq.sn) v(ud) v(x1d) v(x2d)
 let period = 156.25n
 let lsb = 0.8/7
@@ -88,9 +93,10 @@ end
 
 * BISECTION
 * Each run tests all seven comparators, comparator k on clock k at the middle of its interval.
-* Five runs halve a window of +-20 mV (0.17 LSB) around each ideal threshold down to 1.25 mV. Each
-* run starts afresh, so while every threshold lies within 20 mV of its place, these five runs are
-* the first and the last four of the six over +-40 mV, and give the same thresholds and gains.
+* Four runs halve a window of +-20 mV (0.17 LSB) around each ideal threshold down to 2.5 mV
+* (0.022 LSB). Each run starts afresh, so these are the first four of the five runs that halved it
+* to 1.25 mV, and each threshold lies within 0.63 mV of theirs, with the same summer gains
+* (Records, section Threads and solver).
 let trial = 0
 while trial < ntrial
   let mid = 0.5*(lo+hi)

@@ -42,6 +42,9 @@ xdut vdd 0 up un x1p x1n x2p x2n vcm vqrefp vqrefn p1d p1db p2r p2rb ckq q0 q1 q
 .csparam ustep={ustep}
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 save v(xdut.sp) v(xdut.sn) v(up) v(un)
 run
 let top = v(xdut.sp) - v(xdut.sn)

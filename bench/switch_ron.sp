@@ -33,6 +33,9 @@ vr5 d5 d 0
 .dc vsig 0.1 1.0 0.01
 
 .control
+* One thread: ngspice would evaluate the kit's OSDI devices on two, which stall each other when
+* several runs share the cores (Records, section Threads and solver).
+set num_threads=1
 run
 let r_n013 = -1m/(i(vp1)-1e-15)
 let r_n05 = -1m/(i(vp2)-1e-15)

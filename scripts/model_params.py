@@ -114,7 +114,7 @@ def finish_noise(process, folder):
 def quantizer(header, netlist, folder, xcm1, xcm2):
     params = {"xcm1": f"{xcm1:.6f}", "xcm2": f"{xcm2:.6f}"}
     deck = spice_deck.compose(ROOT / "bench/quantizer_thresholds.sp", header, netlist, params=params)
-    found = spice_deck.run(deck, folder, "quantizer_thresholds", minutes=30)
+    found = spice_deck.run(deck, folder, "quantizer_thresholds", minutes=60)
     names = [f"threshold_{k}" for k in range(1, 8)] + ["alpha_u", "alpha_x1", "alpha_x2", "unbracketed"]
     values = dict(zip(names, spice_deck.need(found, names, "quantizer_thresholds")))
     if values["unbracketed"] != 0:

@@ -676,3 +676,55 @@ With those times the whole sign-off run would have reached about 130 minutes, so
 - The faults stage began at minute 113, reran the model bench at two corners at a time for the Cs2 fault, and caught all three planted faults in 1883 s, the Cs2 fault included now that model_sndr passes without it. The modulator's configuration ended at minute 145 with SIGNOFF FAIL on the two quantizer rows at ss_cold, which were not on the open list of that commit. The crossings configuration's third run was still going then, so the run's own last line and exit code were not read.
 
 The quantizer bench at ss_cold was then run with each of the two settings that had carried the earlier drawing past its stop, in scratch clones of commit 1ec4321 side by side (`signoff sim signoff/dsm.toml quantizer --corner ss_cold`, the deck edited). With the step capped at 0.25 ns instead of 1 ns it ran through in about 44 CPU minutes and read threshold_error_lsb 0.1666 and p2r_margin_ns 10.47 ns; with trtol = 1 it had run 42 CPU minutes without stopping when this note was written. Neither setting has been compared at the other corners and crossings, so the deck is unchanged.
+
+## Threads and solver
+
+### Two threads a run
+
+signoff starts every ngspice run with OMP_NUM_THREADS=1, but ngspice sets its own OpenMP thread count for device evaluation from its num_threads variable, 2 unless set, so every run of every bench before this revision evaluated the kit's OSDI devices on two threads. One quantizer_offset sample (tt, seed 1, the run folder of the clean-clone run of commit 5046093, rerun directly in ngspice with `/usr/bin/time`) gave:
+
+| Threads | Alone | Ten copies side by side on the eight cores |
+|---|---|---|
+| two (the default) | 63 to 77 s, 123 to 150 CPU s | 378 to 396 s each, 304 to 320 CPU s |
+| one (`set num_threads=1` in the control section) | 116 s, 116 CPU s | 121 to 144 s each, 102 to 112 CPU s |
+
+With more runs than cores the two threads of a run wait on each other at every device evaluation, so the sign-off runs, with eight to fourteen simulations on the cores, spent about three times the CPU that one thread needs. All twenty copies read the same offset, 12.75 mV. One and two threads give other time points (the device loads are summed in another order), and here the same decisions and printed measures. Every deck now sets num_threads=1 at the top of its control section.
+
+### Where a run spends its time
+
+`rusage all` at the end of the same sample on one thread, beside about ten other runs:
+
+| Solver | Analysis | Device evaluation | Factor | Solve | Equations | Accepted, rejected time points | Iterations |
+|---|---|---|---|---|---|---|---|
+| KLU (the deck's) | 120.0 s | 105.7 s | 5.4 s | 1.5 s | 3076 | 3624, 1128 | 17876 |
+| default (sparse) | 209.9 s | 115.9 s | 76.4 s | 9.8 s | 3076 | 3630, 1136 | 17945 |
+
+The default solver spends 14 times as long as KLU factoring the matrix. With KLU, device evaluation is 88 % of the run: about 600 PSP transistors, most of them the 74 devices of each drawn comparator (fingers and dummies drawn apart). With every rppd of the netlist replaced by an ideal resistor of its nominal value (timing only, two threads) the run took 63 s against 72 s, so the r3_cmc resistors cost about an eighth, less than the note in the section Run time of the preamplified quantizer supposed.
+
+### KLU in the benches that hold the quantizer
+
+KLU was tried in the quantizer bench, the threshold bisection, comparator_offset and the channel, in a scratch copy of this revision's decks (`signoff sim signoff/dsm.toml BENCH --corner C -j N --out ...`), against the sign-off run of commit 5046093 on the default solver and two threads:
+
+- comparator_offset, one sample at tt: 23.7 CPU s against 70.0, the same offset (0.195 mV). At ss_cold, 30 samples: 28 of 30 the same to the printed digit, two moved by one search step of 0.078 mV (sample 4, -2.383 to -2.461 mV; sample 19, 1.133 to 1.055 mV). The bench takes KLU.
+- quantizer bench, with its step capped at 0.25 ns as well (the cap that carried it through at ss_cold on the default solver): it ran through at the four corners and the three crossings (`signoff sim signoff/dsm.toml quantizer --corner tt,ss_cold,ss_hot,ff_hot -j 4` and `signoff sim signoff/crossings.toml quantizer --corner ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs -j 3`, side by side with up to eight other runs), in about 27 CPU minutes a corner (47 to 49 minutes of wall time each), with no bounce:
+
+| Corner | threshold_error_lsb, 1 ns, default solver | 0.25 ns, KLU | p2r_margin_ns, 1 ns, default solver | 0.25 ns, KLU |
+|---|---|---|---|---|
+| tt | 0.0562 | 0.0562 | 7.73 | 7.65 |
+| ss_cold | stops at 6.175 us (0.1666 with the 0.25 ns cap on the default solver) | 0.1666 | stops (10.47) | 10.48 |
+| ss_hot | 0.1666 | 0.1666 | 13.41 | 13.34 |
+| ff_hot | 0.1510 | 0.1510 | 5.55 | 5.59 |
+| ff_low_cold | 0.151 | 0.1511 | 5.83 | 5.78 |
+| ss_low_cold_bcs | 0.104 | 0.1039 | 8.64 | 8.64 |
+| ff_high_hot_wcs | 0.111 | 0.1112 | 7.10 | 7.10 |
+
+The 1 ns figures are those of the clean-clone run of commit 5046093 (tt, ss_hot, ff_hot) and of the scratch run of commit 225ce7f (the crossings), both on two threads. At tt, ss_hot and ff_hot each of the fourteen transitions lies at the same y as in the 1 ns run to the printed digit (the crossings' logs of that run were not kept, so there only the figures were compared), and the reset margins move by up to 0.08 ns. The bench takes the cap and KLU.
+- threshold bisection (the modulator bench's block runs): at tt and ss_hot it gave every threshold and summer gain of the default solver to the printed digit, but it stopped with a time step too small at vdd at ss_cold (1.019 us into its first run) and at ff_hot (0.393 us into a later run, where it had stopped before on two threads), so it keeps the default solver.
+
+### Shorter searches
+
+The three searches that run most often were cut by count, each at a resolution well inside its row. A sample whose trip point lies within a step of either end of its range now prints no value, so its row fails. Against the clean-clone run of commit 5046093, in a scratch copy of this revision (`signoff sim signoff/dsm.toml BENCH --corner tt --samples N`):
+
+- comparator_offset: six steps over +-10 mV (0.31 mV, a 32nd of the 10 mV row) instead of ten over +-40 mV (0.078 mV). Each trial starts afresh from its operating point, so for a trip point inside +-10 mV the six trials are the first eight of the ten-step search less the two at 20 and 10 mV. The largest of the 120 offsets of that run was 5.74 mV. Samples 1 to 3 at tt read 0.156, 2.656 and -1.406 mV against 0.195, 2.773 and -1.289 mV, each inside its new step; with eight steps over +-10 mV they had read that run's offsets to the printed digit.
+- quantizer_offset: six steps over +-32 mV (1 mV, a 12th of the 12 mV row) instead of eight over +-64 mV (0.5 mV), seven clocks a sample instead of nine. The largest of the 120 offsets of that run was 19.25 mV. The trials share one transient, so dropping the trial at 32 mV moves every later trial one clock earlier. Samples 1 and 2 at tt read 12.5 and -3.5 mV against 12.75 and -3.25 mV, each inside its new step; with seven steps over +-32 mV they had read that run's offsets. A failed trial or an unbracketed offset now prints no value, where before it printed an error line beside the value.
+- quantizer_thresholds (the model bench and the channel's block runs): four runs over +-20 mV (2.5 mV, 0.022 LSB) instead of five (1.25 mV). Each run starts afresh, so the four are the first four of the five, and each threshold lies within 0.63 mV of theirs, with the same summer gains from the first run.
