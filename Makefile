@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: modulator
 
 # Main job: the channel at one corner with the DWA in the loop and the model beside it, printing
-# mean code error, power and the model's gap (about 50 minutes at tt and 70 at ss_cold on one thread)
+# mean code error, power and the model's gap (60 to 70 minutes a corner on one thread)
 modulator: layout rtl
 	$(SIGNOFF) sim signoff/dsm.toml modulator --corner $(CORNER) -j 1
 
@@ -68,14 +68,16 @@ pytest:
 	python3 -m pytest -q tests
 
 # The drawn leaves' configurations and the crossing rows run beside the modulator's at low priority, so they take the
-# cores that its long channel runs leave idle near the end. Each log is printed once all have ended.
+# cores that its long channel runs leave idle near the end. Three jobs let the crossings' three quantizer runs go
+# together; with two, the third started only at minute 102 and ended the run at minute 128 (Records, section
+# Clean-clone sign-off run of commit 80713d2). Each log is printed once all have ended.
 LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
 
 signoff: layout rtl
 	@mkdir -p build/logs; status=0; \
 	for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( nice -n 10 $(SIGNOFF) run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( nice -n 10 $(SIGNOFF) run $$config -j 3 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; \
 	$(SIGNOFF) run signoff/dsm.toml -j $(JOBS) || status=1; \
 	wait; \

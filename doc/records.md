@@ -719,6 +719,7 @@ KLU was tried in the quantizer bench, the threshold bisection, comparator_offset
 | ff_high_hot_wcs | 0.111 | 0.1112 | 7.10 | 7.10 |
 
 The 1 ns figures are those of the clean-clone run of commit 5046093 (tt, ss_hot, ff_hot) and of the scratch run of commit 225ce7f (the crossings), both on two threads. At tt, ss_hot and ff_hot each of the fourteen transitions lies at the same y as in the 1 ns run to the printed digit (the crossings' logs of that run were not kept, so there only the figures were compared), and the reset margins move by up to 0.08 ns. The bench takes the cap and KLU.
+- channel: the scratch runs at tt and ss_hot were ended unfinished after about 50 CPU minutes to free the cores for the clean-clone run below, in which the four channels ran through with KLU and gave the figures of the default solver but one step of the mean level at tt (section below). The channel and overload decks take KLU.
 - threshold bisection (the modulator bench's block runs): at tt and ss_hot it gave every threshold and summer gain of the default solver to the printed digit, but it stopped with a time step too small at vdd at ss_cold (1.019 us into its first run) and at ff_hot (0.393 us into a later run, where it had stopped before on two threads), so it keeps the default solver.
 
 ### Shorter searches
@@ -728,3 +729,22 @@ The three searches that run most often were cut by count, each at a resolution w
 - comparator_offset: six steps over +-10 mV (0.31 mV, a 32nd of the 10 mV row) instead of ten over +-40 mV (0.078 mV). Each trial starts afresh from its operating point, so for a trip point inside +-10 mV the six trials are the first eight of the ten-step search less the two at 20 and 10 mV. The largest of the 120 offsets of that run was 5.74 mV. Samples 1 to 3 at tt read 0.156, 2.656 and -1.406 mV against 0.195, 2.773 and -1.289 mV, each inside its new step; with eight steps over +-10 mV they had read that run's offsets to the printed digit.
 - quantizer_offset: six steps over +-32 mV (1 mV, a 12th of the 12 mV row) instead of eight over +-64 mV (0.5 mV), seven clocks a sample instead of nine. The largest of the 120 offsets of that run was 19.25 mV. The trials share one transient, so dropping the trial at 32 mV moves every later trial one clock earlier. Samples 1 and 2 at tt read 12.5 and -3.5 mV against 12.75 and -3.25 mV, each inside its new step; with seven steps over +-32 mV they had read that run's offsets. A failed trial or an unbracketed offset now prints no value, where before it printed an error line beside the value.
 - quantizer_thresholds (the model bench and the channel's block runs): four runs over +-20 mV (2.5 mV, 0.022 LSB) instead of five (1.25 mV). Each run starts afresh, so the four are the first four of the five, and each threshold lies within 0.63 mV of theirs, with the same summer gains from the first run.
+
+### Clean-clone sign-off run of commit 80713d2
+
+`bash .ci/run` on a clean clone of commit 80713d2 (empty HOME, CI=true, nothing else on the machine but a sampler of our own that read the simulators' CPU times from /proc every 10 s, not committed) started at 19:38:03. Every figure that it printed passed; the run as a whole took longer than the landing check allows (end below).
+
+- pytest: 100 passed and 1 expected failure; the lock passed.
+- The modulator's spec stage passed all 27 of its items in 5290 s (88 minutes), the two quantizer rows at ss_cold among them.
+- Channel with the DWA in the loop, with KLU and one thread: dc_error 0.1116 %FS at tt and ff_hot and 0.0000 at ss_cold and ss_hot, model_gap_pct the same, sel_late_moves 0 at every corner, power 424.21 uW at tt (327.14 at ss_cold, 363.26 at ss_hot, 525.87 at ff_hot). Against the run of commit 5046093 (default solver, two threads) the mean level at tt moved by one step over the 256 counted clocks (0.500000 to 0.501116), as it has between runs before (section Channel with the DWA); the other levels are the same, and the powers moved by 0.003 to 0.049 uW. The four channels took 60 to 69 CPU minutes each and ended between minutes 75 and 82.
+- quantizer: threshold_error_lsb 0.0562 at tt, 0.1666 at ss_cold and ss_hot and 0.1510 at ff_hot, p2r margins 7.65, 10.48, 13.34 and 5.59 ns, the figures of the scratch runs above; 18.6 to 20.4 CPU minutes a corner.
+- comparator_offset (six steps over +-10 mV, KLU): sigma 2.419 mV at tt, 2.433 at ss_cold, 2.452 at ss_hot and 2.550 at ff_hot (2.412, 2.399, 2.439 and 2.554 before); each of the 120 offsets lies within half a step (0.156 mV) of its value in the run of commit 5046093, the largest move 0.117 mV. The 120 samples took 25.6 CPU minutes, against 157 before.
+- quantizer_offset (six steps over +-32 mV): sigma 9.758 mV at tt, 9.564 at ss_cold, 9.438 at ss_hot and 10.096 at ff_hot (9.732, 9.533, 9.456 and 10.044 before); each offset lies within 0.25 mV of its value before, the shift from the 0.5 mV grid to the 1 mV grid. The 120 samples took 138.8 CPU minutes.
+- model_sndr, the bisection in four runs: 70.79 dB at tt, 71.30 at ss_cold, 70.32 at ss_hot and 70.01 at ff_hot (70.70, 71.13, 70.61 and 70.11 before), worst of eight seeds; the stretch row (72 dB) is missed. The model bench took 12 to 14 CPU minutes a corner, and the channel bench's block runs 16.4 CPU minutes a corner on average.
+- Amplifiers, clock and DWA rows: the figures of the run of commit 5046093 to the printed digit (ota1 63.60 dB, 62.94, 51.55 and 70.81 deg; ota2 62.67 dB, 79.82, 56.48 and 77.25 deg; ota1_noise 23.99 uV; clock_nonoverlap 1.644 ns; the DWA flow's slacks 17.03 and 0.26 ns, path 2.97 ns).
+- Comparator configuration: PASS, comparator_resolve_time 2.2006 ns, DRC and LVS clean, 3.7 CPU minutes for its resolve-time run at low priority. Ladder configuration: PASS, ladder_tap_error 0.00049 % of a segment, the planted ladder fault caught. Summer configuration: PASS, summer_gain 0.2136 to 0.2282.
+- The faults stage caught all three planted faults of the modulator in 1745 s, running the Cs2 fault's model bench two corners at a time (tt and ss_cold, then ss_hot and ff_hot, about 14 CPU minutes each), and the modulator's configuration ended with SIGNOFF PASS at minute 118 (21:35:56).
+- Crossings configuration: SIGNOFF PASS, quantizer_threshold_error 0.151 LSB at ff_low_cold, 0.104 at ss_low_cold_bcs and 0.111 at ff_high_hot_wcs, p2r margins 5.78, 8.64 and 7.10 ns, the figures of the scratch runs above. It ran at low priority with two jobs, so its first two runs took until minutes 102 and 103 and its third ran alone from minute 102 to minute 128, 25.5 minutes.
+- The run ended at 21:46:04 with exit code 0 after 7681 s (128 minutes), the last line of each of the five configurations SIGNOFF PASS, then the open list.
+
+The simulators used about 794 CPU minutes (sampled), of which the four channels 260, their block runs 66, quantizer_offset 139, the quantizer bench 79 and its crossings 73, the model bench 56, the Cs2 fault's model benches 61 and comparator_offset 26. The eight cores were busy through the spec stage; what pushed the run past 120 minutes was its end: the faults stage's two rounds of the model bench (29 minutes at two to four busy cores) and the crossings' third run. The leaf configurations now run with three jobs, so that the crossings' three runs share the idle cores together; that change was made after this run and has not been run in a whole run. The larger cut is in the comparator: 88 % of a quantizer run is device evaluation, and each drawn comparator holds 70 transistors against 33 on its schematic.
