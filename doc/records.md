@@ -748,3 +748,14 @@ The three searches that run most often were cut by count, each at a resolution w
 - The run ended at 21:46:04 with exit code 0 after 7681 s (128 minutes), the last line of each of the five configurations SIGNOFF PASS, then the open list.
 
 The simulators used about 794 CPU minutes (sampled), of which the four channels 260, their block runs 66, quantizer_offset 139, the quantizer bench 79 and its crossings 73, the model bench 56, the Cs2 fault's model benches 61 and comparator_offset 26. The eight cores were busy through the spec stage; what pushed the run past 120 minutes was its end: the faults stage's two rounds of the model bench (29 minutes at two to four busy cores) and the crossings' third run. The leaf configurations now run with three jobs, so that the crossings' three runs share the idle cores together; that change was made after this run and has not been run in a whole run. The larger cut is in the comparator: 88 % of a quantizer run is device evaluation, and each drawn comparator holds 70 transistors against 33 on its schematic.
+
+### Supply resistor of the quantizer decks (scratch trial after the run above)
+
+The quantizer bench and the threshold bisection feed the supply through 1 ohm (`rdd vdds vdd 1`), and every stop of theirs reported trouble at node vdd. In scratch copies of commit 6075156 (`signoff sim signoff/dsm.toml BENCH --corner C -j 2 --out ...`, two to five runs on the cores):
+
+- The quantizer bench with KLU and the 1 ns cap, the 1 ohm kept, stopped at ss_cold at 6.17546 us, the same instant as on the default solver and two threads, so the stop does not come from the solver or the threads.
+- The bisection (model bench) with KLU and the supply driven directly ran through at ss_cold and ff_hot, the two corners where KLU had stopped it with the resistor, and gave every threshold of the clean-clone run above to the printed digit, alpha_u 0.231137 and 0.214197 against 0.231122 and 0.21418, and model_sndr 71.305 and 70.009 dB against 71.300 and 70.009. The model bench took 544 and 570 CPU seconds against 836 to 944 s in that run.
+
+- The quantizer bench with KLU, the 1 ns cap and the supply driven directly ran through at ss_cold and ff_hot in 15 minutes each, with no bounce, every transition within 1 uV of the clean-clone run above, threshold_error_lsb 0.16658 and 0.15096 against 0.16659 and 0.15107, and p2r margins of 10.36 and 5.74 ns against 10.48 and 5.59.
+
+Neither change is in the decks: the bisection was not run this way at tt and ss_hot, and the quantizer bench not at tt, ss_hot or the crossings (ci_wall_time in signoff/pending).
