@@ -94,12 +94,17 @@ while step < 6
   end
   let step = step + 1
 end
-* An unbracketed trip point prints no offset, so the sample gives no value and the row fails.
+* A final interval that still touches either end of the range did not bracket the trip point,
+* so it prints no offset, the sample gives no value and the row fails.
 let offset_mv = 500*(lo+hi)
-if abs(offset_mv) > 9.9
-  echo "Error: the trip point $&offset_mv mV lies outside the search range of +-10 mV"
+if lo < -9.99m
+  echo "Error: the trip point lies at or below the search range, -10 mV"
 else
-  echo "offset_mv = $&offset_mv"
+  if hi > 9.99m
+    echo "Error: the trip point lies at or above the search range, +10 mV"
+  else
+    echo "offset_mv = $&offset_mv"
+  end
 end
 .endc
 .end

@@ -688,7 +688,7 @@ signoff starts every ngspice run with OMP_NUM_THREADS=1, but ngspice sets its ow
 | two (the default) | 63 to 77 s, 123 to 150 CPU s | 378 to 396 s each, 304 to 320 CPU s |
 | one (`set num_threads=1` in the control section) | 116 s, 116 CPU s | 121 to 144 s each, 102 to 112 CPU s |
 
-With more runs than cores the two threads of a run wait on each other at every device evaluation, so the sign-off runs, with eight to fourteen simulations on the cores, spent about three times the CPU that one thread needs. All twenty copies read the same offset, 12.75 mV. One and two threads give other time points (the device loads are summed in another order), and here the same decisions and printed measures. Every deck now sets num_threads=1 at the top of its control section.
+With more runs than cores the two threads of a run wait on each other at every device evaluation. How much of the whole sign-off run's time that cost was not measured apart from the other changes of this revision. All twenty copies read the same offset, 12.75 mV. One and two threads give other time points (the device loads are summed in another order), and here the same decisions and printed measures. Every deck now sets num_threads=1 at the top of its control section.
 
 ### Where a run spends its time
 
