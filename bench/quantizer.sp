@@ -13,8 +13,10 @@ quantizer thresholds and reset margin, slow ramp of y through the summer
 .param tstop={ttop+nramp*period+period}
 
 * SUPPLY AND REFERENCES
-vdd vdds 0 {vdd}
-rdd vdds vdd 1
+* The supply is driven at the pins. Behind 1 ohm, the run stopped at ss_cold with a time step
+* too small at vdd unless the step was capped at 0.25 ns (Records, section Supply resistor of
+* the quantizer decks).
+vdd vdd 0 {vdd}
 vcms vcms 0 0.6
 rcm vcms vcm 50
 vqp vqps 0 0.8
@@ -61,11 +63,10 @@ xl6 vdd q6 qload
 * reltol 1e-3, against the configuration's 1e-4, halves the run time. At tt and ss_hot it placed
 * every one of the fourteen transitions on the same clock and at the same y (within 1 uV) as 1e-4,
 * and moved the p2r margins by up to 0.17 ns (Records, section Run time).
-* The step is capped at 0.25 ns: with 1 ns, gear stretched its step through the strobe and stopped
-* at ss_cold with a time step too small at vdd. KLU factors the matrix in a fourteenth of the
-* default solver's time (Records, section Threads and solver).
+* KLU factors the matrix in a fourteenth of the default solver's time (Records, section Threads
+* and solver). The step is capped at 1 ns.
 .option klu reltol=1e-3
-.tran 1n {tstop} 0 0.25n
+.tran 1n {tstop} 0 1n
 .csparam period={period} tstart={tstart} ttop={ttop} nramp={nramp} ymax={ymax}
 
 .control

@@ -10,8 +10,9 @@ quantizer thresholds and summer gains, seven bisections at the loop's common mod
 .param x1g=0.1 x2g=0.2
 
 * SUPPLY AND REFERENCES
-vdd vdds 0 {vdd}
-rdd vdds vdd 1
+* The supply is driven at the pins. Behind 1 ohm, KLU stopped this deck at ss_cold and ff_hot
+* with a time step too small at vdd (Records, section Supply resistor of the quantizer decks).
+vdd vdd 0 {vdd}
 vcms vcms 0 0.6
 rcm vcms vcm 50
 vqp vqps 0 0.8
@@ -71,9 +72,10 @@ xl5 vdd q5 qload
 xl6 vdd q6 qload
 
 * The quantizer bench's reltol of 1e-3 placed every transition of its ramp within 1 uV of 1e-4.
-* KLU stopped this deck with a time step too small at vdd at ff_hot and at ss_cold, so it keeps
-* the default solver (Records, section Threads and solver).
-.option reltol=1e-3
+* KLU factors the matrix in a fourteenth of the default solver's time; with the supply at the
+* pins it gave the same seven thresholds at the four corners (Records, sections Threads and
+* solver, and Supply resistor of the quantizer decks).
+.option klu reltol=1e-3
 .tran 1n {nclk*period} 0 1n
 .csparam win={win} ntrial={ntrial}
 

@@ -570,14 +570,17 @@ def draw_comparator():
     # the inner strip and the outer strip. The half at positive x is its mirror image with every
     # branch net exchanged, so its fingers belong to the partner devices (xm41 for xm40). Finger
     # widths are the schematic's widths shared out over the fingers drawn.
+    # Every drawn finger is a transistor of its own in the extraction, and device evaluation is most
+    # of every quantizer run, so each device has as few fingers as its place needs: one a half for
+    # the latch, and one a row for the pairs, which keeps the quad cross-coupled (42 transistors
+    # against 70 with 2u fingers; Records, section Fewer fingers in the drawn comparator).
     # The latch rows share their gate channel, and each nmos stands under the pmos of the same
     # gate, so that the two gates join straight across it.
-    latch_p = [("xm22", "op", "u", "d", "d"), ("xm7", "on", "u", "d", "d"), ("xm7", "vdd", "u", "d", "d"),
-               ("xm7", "on", "u", "d", "d"), ("xm21", "dr", "u", "d", "d"), ("xm9", "on", "u", "d", "d"),
+    latch_p = [("xm22", "op", "u", "d", "d"), ("xm7", "on", "u", "d", "d"),
+               ("xm21", "dr", "u", "d", "d"), ("xm9", "on", "u", "d", "d"),
                ("xm11", "dl", "u", "d", "d"), ("xm24", "onb", "u", "d", "d"), ("xm28", "sb", "u", "d", "d"),
                ("xm13", "q", "u", "d", "d"), ("xm14", "q", "u", "d", "d")]
-    latch_n = [("xm0", "tail", "d", "u", "u"), ("xm5", "dl", "d", "u", "u"), ("xm5", "on", "d", "u", "u"),
-               ("xm5", "dl", "d", "u", "u"),
+    latch_n = [("xm0", "tail", "d", "u", "u"), ("xm5", "dl", "d", "u", "u"),
                ("gap", 3 * 1.11),                  # under xm21, xm9 and xm11
                ("xm23", "onb", "d", "u", "u"), ("xm27", "sb", "d", "u", "u"),
                ("xm15", "q", "d", "u", "u"), ("xm16", "n1", "d", "u", "u")]
@@ -587,13 +590,9 @@ def draw_comparator():
     # faces an an strip across the axis, and join straight across the gate channel, as do the
     # gates and strips of the input pair.
     lower = [("xm40", "sa", "u", "u", "u"), ("xm42", "ta", "u", "u", "u"),
-             ("xm42", "ta", "u", "u", "u"), ("xm40", "sa", "u", "u", "u"),
-             ("xm1", "tail", "u", "ud", "ud"), ("xm1", "dl", "u", "ud", "ud"),
-             ("xm1", "tail", "u", "ud", "ud"), ("xm1", "dl", "u", "ud", "ud")]
+             ("xm1", "tail", "u", "ud", "ud")]
     upper = [("xm41", "sa", "d", "ud", "u"), ("xm43", "ta", "d", "ud", "u"),
-             ("xm43", "ta", "d", "ud", "u"), ("xm41", "sa", "d", "ud", "u"),
-             ("xm1", "tail", "d", "d", "d"), ("xm1", "dl", "d", "d", "d"),
-             ("xm1", "tail", "d", "d", "d"), ("xm1", "dl", "d", "d", "d")]
+             ("xm1", "tail", "d", "d", "d")]
     floor = [("tap", "ntap1", "vdd"), ("channel", "latch_p_sd"), ("row", latch_p),
              ("channel", "latch_gates"), ("row", latch_n), ("channel", "latch_n_sd"),
              ("row", lower), ("channel", "pair_gates"), ("row", upper), ("channel", "pair_upper"),
@@ -677,13 +676,6 @@ def draw_comparator():
             fingers.append((index, u, kinds[model], width, length, pins))
             u += 0.68 + length + gap
     extent = max(u + 0.68 + length for _, u, _, _, length, _ in fingers)
-    # The supplies rise beyond the outermost finger, vss over a substrate tap along each edge
-    # that keeps every nmos within the 20 um of LU.b.
-    supply_u = {"vdd": snap(extent + 0.6)}
-    edge_tap = supply_u["vdd"] + 1.05
-    supply_u["vss"] = edge_tap + 0.5
-    edge = edge_tap + 1.0
-
     # RESISTORS
     # The four rppd stand in a row above the pairs with their terminals down, the loads side by
     # side across the axis and a tail outside each.
@@ -713,6 +705,16 @@ def draw_comparator():
     for (cell, origin, inner, outer), (left, right) in zip(tier, (("xr42", "xr43"), ("xr40", "xr41"))):
         for index, box in enumerate((inner, outer)):
             terminals.append((snap(origin + box.center().x), roles[left][index], roles[right][index], box))
+
+    # SUPPLIES
+    # The supplies rise beyond the outermost finger, vss over a substrate tap along each edge
+    # that keeps every nmos within the 20 um of LU.b. The tap's Metal1 runs up under the tail
+    # resistor, past its inner terminal, to join its vss end without crossing another terminal.
+    cell, origin, inner, _ = tier[1]
+    supply_u = {"vdd": snap(max(extent + 0.6, origin + inner.right - 0.5))}
+    edge_tap = supply_u["vdd"] + 1.05
+    supply_u["vss"] = edge_tap + 0.5
+    edge = edge_tap + 1.0
 
     # CHANNELS
     # Pins point into a channel from the row below (side 1) and above (side -1). Facing pins of

@@ -758,4 +758,29 @@ The quantizer bench and the threshold bisection feed the supply through 1 ohm (`
 
 - The quantizer bench with KLU, the 1 ns cap and the supply driven directly ran through at ss_cold and ff_hot in 15 minutes each, with no bounce, every transition within 1 uV of the clean-clone run above, threshold_error_lsb 0.16658 and 0.15096 against 0.16659 and 0.15107, and p2r margins of 10.36 and 5.74 ns against 10.48 and 5.59.
 
-Neither change is in the decks: the bisection was not run this way at tt and ss_hot, and the quantizer bench not at tt, ss_hot or the crossings (ci_wall_time in signoff/pending).
+The remaining corners were then run the same way, on a scratch clone of commit 1091ed9 with the supply driven directly in both decks, KLU in the bisection and the 1 ns cap in the quantizer bench (`signoff sim signoff/dsm.toml quantizer --corner tt,ss_hot -j 2`, `signoff sim signoff/crossings.toml quantizer --corner ff_low_cold,ss_low_cold_bcs,ff_high_hot_wcs -j 3`, and `signoff sim signoff/dsm.toml model --corner tt,ss_hot -j 2`, twelve to nineteen simulations sharing the eight cores):
+
+- The quantizer bench ran through at tt, ss_hot, ff_low_cold, ss_low_cold_bcs and ff_high_hot_wcs with no bounce, and all 28 printed transitions of each run (ya and yb) equal those of the clean-clone run above to the printed digit. threshold_error_lsb is 0.056174 at tt, 0.16659 at ss_hot, 0.15107 at ff_low_cold, 0.10386 at ss_low_cold_bcs and 0.11116 at ff_high_hot_wcs (0.0562, 0.1666, 0.151, 0.104 and 0.111 there), and the p2r margins 7.74, 13.39, 5.80, 8.66 and 7.089 ns against 7.65, 13.34, 5.78, 8.64 and 7.10.
+- The bisection ran through at tt and ss_hot and gave every threshold of the clean-clone run to the printed digit, alpha_u 0.223297 and 0.229705 against 0.223263 and 0.229697, and each of the eight seeds' SNDR to the printed digit (model_sndr 70.794 and 70.319 dB).
+
+Both changes are in the decks since: the supply at the pins of both decks, KLU in the bisection, and the 1 ns cap in the quantizer bench.
+
+### Fewer fingers in the drawn comparator
+
+Device evaluation is 88 % of a quantizer run, and the extraction makes every drawn finger a transistor of its own: the comparator had 70 transistors against the 33 of its schematic: its 16u latch input devices in eight 2u fingers each, its 12u preamplifier devices in four 3u fingers and its latch devices in three. The drawing now gives each device as few fingers as its place needs: the latch devices one a half (6u), the preamplifier devices one a row (two 6u fingers each, so the quad stays cross-coupled with its centroids on the axis) and the latch input devices one a row (two 8u fingers each, mirrored about the axis as before). The rows grow taller and the core narrower, so the edge tap's Metal1 now runs up under the tail resistor, past its inner terminal, to reach its vss end without crossing the load's terminal. `signoff run signoff/comparator.toml --only drc,lvs,pex` on the working tree: DRC and LVS clean, 42 transistors and 4 rppd, 4236.4 um2 against 3425.7.
+
+The extracted wiring is lighter on every internal node (fF to ground and other nets, summed over the capacitors of the extraction, before and after): ap and an 25.0 and 16.3, tail 19.8 and 9.8, dl and dr 17.6 and 11.7, sa 14.9 and 11.8, ta 15.9 and 14.3, sp and sn 10.9 and 5.5, tp and tn 10.1 and 6.7; on and op 11.2 and 12.2, ckq 5.6 and 7.3.
+
+Time of one run, timing only, in scratch copies of the composed decks of the clean-clone run of commit 80713d2, each ngspice on one thread; the two runs of a row that were compared ran side by side:
+
+| deck | 70 transistors | 42 transistors | every parallel finger merged (33) |
+|---|---|---|---|
+| quantizer_offset, sample 1 at tt | 90.7 CPU s (two runs on the cores) | 71.4 CPU s (twelve or more runs on the cores) | 58.2 CPU s (two runs on the cores) |
+| channel at tt, 4.31 to 5.09 us (40 clocks of the deck) | 88 CPU s | 71 CPU s | not run to this point |
+
+The merged netlist (the extracted netlist with each set of parallel fingers made one device, timing only) shows what one finger a device would give; it is no drawing. The channel's share is smaller than the offset deck's, because its amplifiers, DAC switches and clock generator stay as they were.
+
+The figures that depend on the drawing, with the supply of the quantizer decks at the pins and the 1 ns cap (section Supply resistor of the quantizer decks), from `signoff sim signoff/dsm.toml quantizer_offset --corner tt,ss_cold,ss_hot,ff_hot --samples 30 -j 4` and `signoff sim signoff/dsm.toml quantizer --corner tt,ss_cold,ss_hot,ff_hot -j 4` on the working tree, extracted leaves:
+
+- quantizer_input_offset, 30 seeds: sigma 9.78 mV at tt, 9.36 at ss_cold, 9.58 at ss_hot and 10.24 at ff_hot (9.76, 9.56, 9.44 and 10.10 with 70 transistors), offsets from -21.5 to 20.5 mV. These are the sigmas that the model bench draws.
+- quantizer: threshold_error_lsb 0.1662 at tt, 0.1666 at ss_cold and ss_hot and 0.1035 at ff_hot (0.0562, 0.1666, 0.1666 and 0.1510 before), p2r margins 7.83, 10.64, 13.61 and 5.90 ns. The summer's tracking gain rose by 1.3 to 1.7 % at each corner (0.2296 against 0.2259 at tt) with the lighter summing node, which compresses the thresholds at tt and ss_cold and eases them at ff_hot.
