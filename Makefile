@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: modulator
 
 # Main job: the channel at one corner with the DWA in the loop and the model beside it, printing
-# mean code error, power and the model's gap (60 to 70 minutes a corner on one thread)
+# mean code error, power and the model's gap (61 to 66 CPU minutes a corner on one thread, in a whole run)
 modulator: layout rtl
 	$(SIGNOFF) sim signoff/dsm.toml modulator --corner $(CORNER) -j 1
 
@@ -69,8 +69,9 @@ pytest:
 
 # The drawn leaves' configurations and the crossing rows run beside the modulator's at low priority, so they take the
 # cores that its long channel runs leave idle near the end. Three jobs let the crossings' three quantizer runs go
-# together; with two, the third started only at minute 102 and ended the run at minute 128 (Records, section
-# Clean-clone sign-off run of commit 80713d2). Each log is printed once all have ended.
+# together; with two, the third started only at minute 102 and ended the run at minute 128, and with three they ended
+# at minute 83 of 91 (Records, sections Clean-clone sign-off run of commits 80713d2 and 8eb8cb5). Each log is printed
+# once all have ended.
 LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
 
 signoff: layout rtl

@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E2
      - The channel took 31 to 33 minutes on one thread and the quantizer bench 25 minutes a corner, against a CI aim of 30 minutes for everything.
      - CI time
-     - The quantizer bench ramps over 50 clocks instead of 100 and the offset search takes 10 steps instead of 13. The channel cannot be shortened by count without leaving its 32 settling and 256 counted clocks, and its step cap adds about 10 %. With the extracted leaves the sign-off run grew to 7210 s, and the next landing check ended it at 120 minutes; the quantizer bench then moved to reltol 1e-3 (every transition on the same clock as 1e-4 at tt and ss_hot) and the quantizer offset search to 10 steps (0.5 mV). The extraction's cost was measured: 1.44 times, all in device evaluation of the comparator's drawn fingers and dummies, with the same time points.
-     - Records, sections Run time and Sign-off run
+     - The quantizer bench ramps over 50 clocks instead of 100 and the offset search takes 10 steps instead of 13. The channel cannot be shortened by count without leaving its 32 settling and 256 counted clocks, and its step cap adds about 10 %. With the extracted leaves the sign-off run grew to 7210 s, and the next landing check ended it at 120 minutes; the quantizer bench then moved to reltol 1e-3 (every transition on the same clock as 1e-4 at tt and ss_hot) and the quantizer offset search to 10 steps (0.5 mV). The extraction's cost was measured: 1.44 times, all in device evaluation of the comparator's drawn fingers and dummies, with the same time points. With each device drawn in as few fingers as its place needs (42 transistors against 70) and one thread a run, the whole run took 91 minutes.
+     - Records, sections Run time, Sign-off run and Clean-clone sign-off run of commit 8eb8cb5
    * - E3
      - With the summer's gain at 0.168, the comparator's 5.7 mV offset is about 34 mV referred to the modulator input, and a behavioural loop with that offset predicts 66.5 dB for the worst of eight draws.
      - margin of model_sndr gone

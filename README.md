@@ -18,12 +18,12 @@ The datasheet in doc/ gives the loop, the blocks, the ports, the timing and the 
 
 ## Results
 
-The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 80713d2, the preamplified quantizer, unless the row names another run. Every configuration of that run ended with SIGNOFF PASS and the run exited with 0, but it took 128 minutes (7681 s), more than the 120 that CI allows: the modulator's configuration ended at minute 118 and the crossings configuration at minute 128 (ci_wall_time in signoff/pending; Records, section Clean-clone sign-off run of commit 80713d2). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 8eb8cb5, the preamplified quantizer with its comparator drawn in fewer fingers, unless the row names another run. Every configuration of that run ended with SIGNOFF PASS, and the run exited with 0 after 91 minutes (5451 s), inside the 120 that CI allows: the modulator's configuration ended last (Records, section Clean-clone sign-off run of commit 8eb8cb5). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 2.20 ns (2.2016 in the modulator's configuration, 2.2006 in the comparator's) | ss_cold | extracted |
-| comparator_offset_sigma | <= 10 mV | 2.55 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
+| comparator_resolve_time | <= 10 ns | 2.23 ns (2.2277 in the modulator's configuration, 2.2254 in the comparator's) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 2.17 mV (sigma of 30 seeds; 1.85 to 1.90 at the other corners) | ff_hot at 1.08 V | extracted |
 | ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
 | ota1_phase_margin | >= 60 deg | 62.9 deg | ff_hot | schematic |
 | ota1_hold_phase_margin | >= 45 deg | 51.6 deg | ff_hot | schematic |
@@ -33,12 +33,12 @@ The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI
 | ota2_hold_phase_margin | >= 45 deg | 56.5 deg | ff_hot | schematic |
 | ota2_cm_phase_margin | >= 45 deg | 77.2 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.11 %FS | tt | extracted, DWA in the loop |
-| dc_error | <= 0.5 %FS | 0.11 %FS at tt and ff_hot (0.00 at ss_cold and ss_hot) | tt | extracted, DWA in the loop |
-| power | <= 700 uW | 424.2 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 70.01 dB (70.79 at tt, 71.30 at ss_cold, 70.32 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
-| model_sndr_stretch | >= 72 dB | 70.01 dB, printed as a stretch row | ff_hot | model |
-| model_agreement | <= 0.3 %FS | 0.11 %FS at tt and ff_hot (0.00 at the others) | tt | model against extracted |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at ss_cold, ss_hot and ff_hot (0.00 at tt), one step over the 256 counted clocks | ss_cold | extracted, DWA in the loop |
+| power | <= 700 uW | 426.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 69.57 dB (70.56 at tt, 71.47 at ss_cold, 70.44 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
+| model_sndr_stretch | >= 72 dB | 69.57 dB, printed as a stretch row | ff_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at ss_cold, ss_hot and ff_hot (0.00 at tt) | ss_cold | model against extracted |
 | dwa_self_check | 0 failures | 0 | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
 | dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
@@ -46,13 +46,13 @@ The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI
 | dwa_route_violations | 0 | 0 | | logic, routed |
 | dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.167 LSB at ss_cold and ss_hot (0.056 at tt, 0.151 at ff_hot) | ss_cold | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 5.59 ns (7.65 at tt, 10.48 at ss_cold, 13.34 at ss_hot) | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 10.10 mV (sigma of 30 seeds; 9.44 to 9.76 at the other corners) | ff_hot | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.167 LSB at ss_hot and ss_cold (0.166 at tt, 0.103 at ff_hot) | ss_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 5.90 ns (7.83 at tt, 10.64 at ss_cold, 13.61 at ss_hot) | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 10.24 mV (sigma of 30 seeds; 9.36 to 9.78 at the other corners) | ff_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0005 % | | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2136 | ff_hot | extracted summer, comparators and ladder |
-| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.151 LSB (0.104 and 0.111 at the other two) | ff_low_cold | extracted |
+| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2314 (0.2171 at ff_hot) | ss_hot | extracted summer, comparators and ladder |
+| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.166 LSB (0.104 at ff_low_cold, 0.056 at ss_low_cold_bcs) | ff_high_hot_wcs | extracted |
 
 DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught: the ladder's, and the modulator's Miller capacitor at the wrong node, DWA pointer wrapping at 8 and Cs2 four times too large. The figures of the overload and the loop fit are in the Records note too.
 
@@ -62,10 +62,10 @@ On a fresh machine with the kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOM
 
 | Command | What it does |
 |---|---|
-| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and takes 60 to 70 minutes on one thread at every corner, with the block runs for the model, about 16 CPU minutes, on a second process beside it (CORNER=ss_cold for another corner) |
+| `make modulator` | the main job: the whole channel at the typical corner from a supply ramp, with the DWA logic in the loop through ngspice's d_cosim and the real-number model run beside it on the same DC input; it prints the mean code error, power, sel_late_moves and model_gap_pct, and took 61 to 66 CPU minutes a corner on one thread in the clean-clone run of commit 8eb8cb5, with the eight cores shared, and the block runs for the model about 10 CPU minutes on a second process beside it (CORNER=ss_cold for another corner) |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items of signoff/pending |
 
-`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, 12 to 14 CPU minutes a corner), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
+`make bench BENCH=ota1_loop CORNER=ss_cold` runs one bench at one corner (`BENCH=model` is the real-number model with its block runs, about 8 CPU minutes a corner in that run), and `make layout` draws the three quantizer leaves into build/gds with KLayout's Python module ($PYTHON_EXE). Every target that simulates draws the layouts and compiles the DWA for d_cosim first. `make dwa_sim` runs the DWA's self-checking bench and reset test in Icarus, and `make dwa_flow` takes it through the stock OpenROAD flow of the kit (about 2 minutes). The runs that are too long for CI are make targets whose figures the Records note in doc/ keeps:
 
 | Target | Run |
 |---|---|

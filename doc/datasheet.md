@@ -43,9 +43,9 @@ We carried over the first loop of the 65 nm 2-1-1 feedforward cascade from "A 15
 | dwa | data-weighted averaging of the seven DAC units in SystemVerilog (rtl/dwa.sv), between q and sel |
 | model | real-number SystemVerilog model of the loop (model/dsm_model.sv), with its parameters from block runs at each corner |
 
-The comparator's preamplifier subtracts the tap pair from the summer's output in two equal pairs on equal rppd tails and loads, so each threshold is a ratio of like devices at every corner, and its gain of 3.4 to 4.6 at balance (2.4 to 3.1 at the outer thresholds; schematic runs, Records, section Preamplified quantizer) divides the latch's offset. It keeps the latch's kickback off the summing node, so the summer needs no hold capacitance. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.2136 to 0.2282 over the corners (summer_gain, summer configuration, clean-clone run of commit 80713d2). The ladder's end resistors are 35 core units and its core segments three, so the taps ask for a gain of 21/94 = 0.2234, near the middle of that span. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node drains to vcm before the node floats again.
+The comparator's preamplifier subtracts the tap pair from the summer's output in two equal pairs on equal rppd tails and loads, so each threshold is a ratio of like devices at every corner, and its gain of 3.4 to 4.6 at balance (2.4 to 3.1 at the outer thresholds; schematic runs, Records, section Preamplified quantizer) divides the latch's offset. It keeps the latch's kickback off the summing node, so the summer needs no hold capacitance. Loaded by the seven extracted comparators, the ladder and its wire loads, the summer's gain is 0.2171 to 0.2314 over the corners (summer_gain, summer configuration, clean-clone run of commit 8eb8cb5). The ladder's end resistors are 35 core units and its core segments three, so the taps ask for a gain of 21/94 = 0.2234, near the middle of that span. The strobe ends inside the summer reset, so the charge that the comparators' reset leaves on the summing node drains to vcm before the node floats again.
 
-The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator (3425.7 um2 in the clean-clone run of commit 80713d2, 74 extracted devices) is two mirror halves whose axis crossings swap layers, so both sides carry the same wiring (10.8 and 11.0 fF on sp and sn in its extraction, Records, section Preamplified quantizer). The two preamplifier pairs form one cross-coupled quad with its centroids on the axis, the latch input pair shares the quad's rows, and the four rppd stand in one row above, the loads side by side across the axis with a tail outside each. The ladder is one row of equal rppd units following the string and tap nodes of the schematic, with two shorted dummies at each end and its references leaving the row sideways. The summer is built from its unit counts, with a dummy ring, the sp units in one half and the sn units in the other, each group's centroid at the centre of its half.
+The comparator, the ladder and the summer are drawn by one klayout.db script with the kit's PCells, and every bench that contains them simulates their layouts, extracted with capacitance. The comparator (4236.4 um2 in the clean-clone run of commit 8eb8cb5, 42 extracted transistors and 4 rppd) is two mirror halves whose axis crossings swap layers, so both sides carry the same wiring (5.4 and 5.6 fF on sp and sn in its extraction, Records, section Fewer fingers in the drawn comparator). Each device has as few fingers as its place needs, because the extraction makes every finger a transistor of its own: one a half for the latch, one a row for the pairs. The two preamplifier pairs form one cross-coupled quad with its centroids on the axis, the latch input pair shares the quad's rows, and the four rppd stand in one row above, the loads side by side across the axis with a tail outside each. The ladder is one row of equal rppd units following the string and tap nodes of the schematic, with two shorted dummies at each end and its references leaving the row sideways. The summer is built from its unit counts, with a dummy ring, the sp units in one half and the sn units in the other, each group's centroid at the centre of its half.
 
 ![Comparator layout](img/comparator.png)
 
@@ -102,16 +102,16 @@ Unit k is selected when it lies fewer than c places after the pointer, counted m
 
 model/dsm_model.sv is the loop of the Loop section with the impairments that the transistor runs show. Each integrator leaks through its amplifier's finite gain and settles in the time its phase allows, from its loop crossover and its slew rate. The quantizer compares u + k1 x1 + k2 x2 against seven thresholds. The DAC units carry their capacitor errors and are chosen by the DWA RTL itself, or by q when sel is tied to it. kT/C noise at the corner's temperature and ota1's noise are seeded sequences, because the transistor runs are noiseless.
 
-The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer on nominal devices, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds and reports the worst SNDR. Each seed draws the seven comparator offsets anew, besides kT/C noise, ota1 noise and unit mismatch, so model_sndr is judged over eight draws of the comparators. The offsets are Gaussian with the sigma of quantizer_input_offset at the corner (9.72 mV at tt, 9.51 at ss_cold, 9.49 at ss_hot and 10.04 at ff_hot, 30 seeds each, extracted leaves, runs of commit 225ce7f), which the bench's command carries because a transistor bisection of every draw would take about an hour a corner. All seven are drawn at the middle comparator's sigma, although the outer ones read 6 to 11 % more on the schematic. The channel bench runs the same block runs with no offsets, as the channel has none, and the model on the channel's DC input, to report model_gap_pct.
+The model bench (`make bench BENCH=model`) finds the parameters at its corner from block runs on the sign-off netlist. ota1_loop and ota2_loop give gain, crossover and output common mode, and ota1_noise gives the amplifier noise. A bisection of all seven comparators through the summer on nominal devices, loaded by all seven comparators with x1 and x2 at the amplifiers' output common mode, gives the summer's three gains and the thresholds. The capacitor values are read from the netlist, and the unit mismatch comes from the kit's cap_cmim data. The bench then runs eight seeds and reports the worst SNDR. Each seed draws the seven comparator offsets anew, besides kT/C noise, ota1 noise and unit mismatch, so model_sndr is judged over eight draws of the comparators. The offsets are Gaussian with the sigma of quantizer_input_offset at the corner (9.78 mV at tt, 9.36 at ss_cold, 9.58 at ss_hot and 10.24 at ff_hot, 30 seeds each, extracted leaves, from a run of the comparator drawn in fewer fingers that the clean-clone run of commit 8eb8cb5 repeated to the printed digit; Records, section Fewer fingers in the drawn comparator), which the bench's command carries because a transistor bisection of every draw would take about an hour a corner. All seven are drawn at the middle comparator's sigma, although the outer ones read 6 to 11 % more on the schematic. The channel bench runs the same block runs with no offsets, as the channel has none, and the model on the channel's DC input, to report model_gap_pct.
 
 ## Results
 
-The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 80713d2, the preamplified quantizer, unless the row names another run. Every configuration of that run ended with SIGNOFF PASS and the run exited with 0, but it took 128 minutes (7681 s), more than the 120 that CI allows: the modulator's configuration ended at minute 118 and the crossings configuration at minute 128 (ci_wall_time in signoff/pending; Records, section Clean-clone sign-off run of commit 80713d2). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
+The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI=true) on commit 8eb8cb5, the preamplified quantizer with its comparator drawn in fewer fingers, unless the row names another run. Every configuration of that run ended with SIGNOFF PASS, and the run exited with 0 after 91 minutes (5451 s), inside the 120 that CI allows: the modulator's configuration ended last (Records, section Clean-clone sign-off run of commit 8eb8cb5). Each value is the worst of the corners tt, ss_cold, ss_hot and ff_hot that the row names. "Extracted" means that the comparator, the ladder and the summer are simulated from their drawn and extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" means that the bench holds no drawn block. signoff's own table marks the extracted rows "met on the schematic" too, because their benches also hold blocks that are not drawn. "Model" rows come from the real-number model with its parameters from block runs on the extracted netlist at the corner, and "logic" rows from the DWA's RTL in Icarus and from the stock OpenROAD flow. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | Worst value | Corner | Netlist |
 |---|---|---|---|---|
-| comparator_resolve_time | <= 10 ns | 2.20 ns (2.2016 in the modulator's configuration, 2.2006 in the comparator's) | ss_cold | extracted |
-| comparator_offset_sigma | <= 10 mV | 2.55 mV (sigma of 30 seeds) | ff_hot at 1.08 V | extracted |
+| comparator_resolve_time | <= 10 ns | 2.23 ns (2.2277 in the modulator's configuration, 2.2254 in the comparator's) | ss_cold | extracted |
+| comparator_offset_sigma | <= 10 mV | 2.17 mV (sigma of 30 seeds; 1.85 to 1.90 at the other corners) | ff_hot at 1.08 V | extracted |
 | ota1_dc_gain | >= 60 dB | 63.6 dB | ss_hot | schematic |
 | ota1_phase_margin | >= 60 deg | 62.9 deg | ff_hot | schematic |
 | ota1_hold_phase_margin | >= 45 deg | 51.6 deg | ff_hot | schematic |
@@ -121,12 +121,12 @@ The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI
 | ota2_hold_phase_margin | >= 45 deg | 56.5 deg | ff_hot | schematic |
 | ota2_cm_phase_margin | >= 45 deg | 77.2 deg | ss_cold | schematic |
 | ota1_noise | <= 30 uV | 24.0 uV rms (.noise estimate) | ss_hot | schematic |
-| dc_error_typical | <= 0.5 %FS | 0.11 %FS | tt | extracted, DWA in the loop |
-| dc_error | <= 0.5 %FS | 0.11 %FS at tt and ff_hot (0.00 at ss_cold and ss_hot) | tt | extracted, DWA in the loop |
-| power | <= 700 uW | 424.2 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
-| model_sndr | >= 68 dB | 70.01 dB (70.79 at tt, 71.30 at ss_cold, 70.32 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
-| model_sndr_stretch | >= 72 dB | 70.01 dB, printed as a stretch row | ff_hot | model |
-| model_agreement | <= 0.3 %FS | 0.11 %FS at tt and ff_hot (0.00 at the others) | tt | model against extracted |
+| dc_error_typical | <= 0.5 %FS | 0.00 %FS | tt | extracted, DWA in the loop |
+| dc_error | <= 0.5 %FS | 0.11 %FS at ss_cold, ss_hot and ff_hot (0.00 at tt), one step over the 256 counted clocks | ss_cold | extracted, DWA in the loop |
+| power | <= 700 uW | 426.1 uW, without the DWA logic (24.8 uW more from the flow's netlist) | tt | extracted |
+| model_sndr | >= 68 dB | 69.57 dB (70.56 at tt, 71.47 at ss_cold, 70.44 at ss_hot), worst of eight seeds that each draw the seven comparator offsets anew | ff_hot | model |
+| model_sndr_stretch | >= 72 dB | 69.57 dB, printed as a stretch row | ff_hot | model |
+| model_agreement | <= 0.3 %FS | 0.11 %FS at ss_cold, ss_hot and ff_hot (0.00 at tt) | ss_cold | model against extracted |
 | dwa_self_check | 0 failures | 0 | tt | logic |
 | dwa_reset | 0 unknown outputs | 0 | tt | logic |
 | dwa_setup_slack | >= 0 ns | 17.03 ns | slow corner of the flow | logic, routed |
@@ -134,13 +134,13 @@ The values below come from the clean-clone run of `bash .ci/run` (empty HOME, CI
 | dwa_route_violations | 0 | 0 | | logic, routed |
 | dwa_path | <= 20 ns | 2.97 ns from q to sel | slow corner of the flow | logic, routed |
 | dwa_sel_late_moves (own) | 0 | 0 at every corner | all four | extracted, DWA in the loop |
-| quantizer_threshold_error (own) | <= 0.25 LSB | 0.167 LSB at ss_cold and ss_hot (0.056 at tt, 0.151 at ff_hot) | ss_cold | extracted |
-| quantizer_reset_margin (own) | >= 1 ns | 5.59 ns (7.65 at tt, 10.48 at ss_cold, 13.34 at ss_hot) | ff_hot | extracted |
-| quantizer_input_offset (own) | <= 12 mV | 10.10 mV (sigma of 30 seeds; 9.44 to 9.76 at the other corners) | ff_hot | extracted |
+| quantizer_threshold_error (own) | <= 0.25 LSB | 0.167 LSB at ss_hot and ss_cold (0.166 at tt, 0.103 at ff_hot) | ss_hot | extracted |
+| quantizer_reset_margin (own) | >= 1 ns | 5.90 ns (7.83 at tt, 10.64 at ss_cold, 13.61 at ss_hot) | ff_hot | extracted |
+| quantizer_input_offset (own) | <= 12 mV | 10.24 mV (sigma of 30 seeds; 9.36 to 9.78 at the other corners) | ff_hot | extracted |
 | clock_nonoverlap (own) | >= 1 ns | 1.64 ns | ff_hot | schematic |
 | ladder_tap_error (own, ladder configuration) | <= 1 % of a segment | 0.0005 % | | extracted ladder alone |
-| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2136 | ff_hot | extracted summer, comparators and ladder |
-| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.151 LSB (0.104 and 0.111 at the other two) | ff_low_cold | extracted |
+| summer_gain (own, summer configuration) | 0.2123 to 0.2345 | 0.2314 (0.2171 at ff_hot) | ss_hot | extracted summer, comparators and ladder |
+| quantizer_threshold_error (own, crossings configuration) | <= 0.25 LSB | 0.166 LSB (0.104 at ff_low_cold, 0.056 at ss_low_cold_bcs) | ff_high_hot_wcs | extracted |
 
 DRC and LVS of the three leaves passed in the same run, and all four planted faults were caught: the ladder's, and the modulator's Miller capacitor at the wrong node, DWA pointer wrapping at 8 and Cs2 four times too large. The figures of the overload and the loop fit are in the Records note too.
 
@@ -152,7 +152,7 @@ The overload bench drives 1.25 times full scale for 64 clocks and then the tone,
 
 ## Plots
 
-The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes and the model spectrum come from the clean-clone run of commit 5046093, extracted leaves, and the offset distribution from the same run (the deck of eight steps at reltol 1e-3). The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
+The plots are written by scripts/plot_datasheet.py from the records of named runs. The switch plot comes from the switch bench at ss_cold on the schematic of an earlier revision (`make bench BENCH=switch_ron CORNER=ss_cold`). The channel codes, the model spectrum and the offset distribution come from the clean-clone run of commit 8eb8cb5, extracted leaves. The layout pictures above are written by scripts/plot_layout.py from the GDS that `make layout` builds.
 
 ![Switch on-resistance at ss_cold](img/switch_ron.png)
 
@@ -164,7 +164,7 @@ The channel at tt with the DWA in the loop, for a DC input at half of full scale
 
 ![Model output spectrum at ff_hot](img/model_spectrum.png)
 
-The model's output for the half-scale tone at ff_hot, the worst corner, with the seed that gave the worst SNDR of the eight (70.11 dB, seed 8), whose seven comparator offsets are drawn at 10.04 mV sigma.
+The model's output for the half-scale tone at ff_hot, the worst corner, with the seed that gave the worst SNDR of the eight (69.57 dB, seed 1), whose seven comparator offsets are drawn at 10.24 mV sigma.
 
 ![Quantizer offset distribution](img/quantizer_offset.png)
 
@@ -197,4 +197,4 @@ Power at 1.2 V, typical, 27 C is in the results above. It counts every bench sou
 
 ## Run time
 
-The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 600 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with KLU, its step capped at 1 ns and gear integration at reltol 1e-3. In the clean-clone run of commit 80713d2 it took 60 to 69 CPU minutes a corner, and the channel bench's block runs for the model, about 16 CPU minutes, run beside it. The model bench takes 12 to 14 CPU minutes a corner, most of it in the threshold bisection, and the quantizer bench 19 to 20. Every run spends most of its time evaluating transistors (88 % of a quantizer run), and each drawn comparator holds 70 against 33 on its schematic. The whole sign-off run passed in that run but took 128 minutes, more than CI allows (ci_wall_time in signoff/pending). The Records note gives the time of each bench before and after each revision.
+The channel transient covers a 1 us supply ramp, reset until 1.875 us and 292 clocks, about 47.5 us, for about 700 MOSFETs, the extracted quantizer leaves and the DWA through d_cosim. It runs on one thread with KLU, its step capped at 1 ns and gear integration at reltol 1e-3. In the clean-clone run of commit 8eb8cb5 it took 61 to 66 CPU minutes a corner with the eight cores shared, and the channel bench's block runs for the model, about 10 CPU minutes, run beside it. The model bench takes about 8 CPU minutes a corner, most of it in the threshold bisection, and the quantizer bench 14 to 16. Device evaluation is most of every run: 89 % of 24 clocks of the channel at tt, which took 497 s alone against 620 s with the comparator drawn in 70 transistors (Records, section Fewer fingers in the drawn comparator). The whole sign-off run took 91 minutes in that run, of which the modulator's spec stage 75 and its faults stage 15. The Records note gives the time of each bench before and after each revision.

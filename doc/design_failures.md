@@ -62,10 +62,10 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 - **Channel transient too slow.** With the configuration's gear integration at reltol 1e-4, 3.5 us of the channel took 4.6 minutes, so the 300-clock run would take about an hour. The channel and overload benches use gear at reltol 1e-3, about twice as fast.
 - **Channel slower with the extracted leaves, and a sign-off run past 120 minutes.** The channel run took 75 to 85 CPU minutes in a whole sign-off run with the drawn comparator, ladder and summer extracted, so signoff's 80-minute time-out ended four of six runs on shared cores, and the whole run took 7210 s and was ended at 120 minutes in the landing check. Cause, measured on 36 clocks at tt: the extraction costs 1.44 times, all in device evaluation, because each drawn comparator is 63 transistors (separate fingers of the common-centroid pairs and the latch, and four dummies) against 31; time points and iterations are the same, and the rest of the run time is eight simulations sharing the cores. Fix: the channel and overload time-out is 120 minutes, and the quantizer bench (reltol 1e-3, every transition unchanged at tt and ss_hot) and the quantizer offset search (10 steps) were shortened (Records, section Run time).
 - **Time step too small at vdd.** Trapezoidal integration at reltol 1e-3 stopped at tt during the supply ramp and once mid-run. Gear at 1e-3 with the supply behind 1 ohm stopped at ss_cold during a 0.5 us ramp, and mid-run at ss_cold, ss_hot and ff_hot and in the overload bench at tt, each time at a rising clock edge (for example 16.88 us at ss_cold and 30.95 us at ff_hot in the first sign-off run), with or without 1 nF of decoupling at the pin. A 1 Tohm shunt on every node (rshunt) did not cure it. Cutting the channel down showed that the clock generator alone stops the same way during the ramp and runs through it once the supply pin is driven directly, but the whole channel driven directly still stopped at a rising clock edge at ss_cold (33.8 us, at rst) and ss_hot (30.9 us, at vrefp). Writing out every accepted time point of a stopped run at ss_hot showed that each stop followed gear stretching its step to the 19.5 ns print step in a quiet phase. Both channel decks now cap the step at 1 ns, and the channel ran through at every corner (Records, section Channel through every corner). Both decks also share one include for their sources, with 1 ohm and 1 nF at the supply pin.
-- **Sign-off run past its time with the preamplified quantizer.** Every bench that holds the seven comparators ran 1.5 to 2.4 times longer (the bisection deck 194 s against 106 s for ten clocks, the quantizer bench about 34 CPU minutes a corner), which would have taken the whole run to about 130 minutes. Cause: the kit's rppd is an r3_cmc device with five internal equations, and the 94-unit ladder and the comparators' 28 resistors add 610 equations to the 2421 of the quantizer decks, with the same time points. KLU took a third off but stopped the bisection at ff_hot. Fix: the offset search covers +-64 mV in eight steps at reltol 1e-3 and the bisection +-20 mV in five runs, each compared result by result (Records, section Run time of the preamplified quantizer). That was not enough, and the cause was only in part the resistors: with one thread and KLU, device evaluation of the roughly 600 transistors takes 88 % of a quantizer run and the rppd about an eighth, and the default solver's factorisation took 76 of the 210 s of one offset sample, against 5 s with KLU (Records, section Threads and solver).
+- **Sign-off run past its time with the preamplified quantizer.** Every bench that holds the seven comparators ran 1.5 to 2.4 times longer (the bisection deck 194 s against 106 s for ten clocks, the quantizer bench about 34 CPU minutes a corner), which would have taken the whole run to about 130 minutes. Cause: the kit's rppd is an r3_cmc device with five internal equations, and the 94-unit ladder and the comparators' 28 resistors add 610 equations to the 2421 of the quantizer decks, with the same time points. KLU took a third off but stopped the bisection at ff_hot. Fix: the offset search covers +-64 mV in eight steps at reltol 1e-3 and the bisection +-20 mV in five runs, each compared result by result (Records, section Run time of the preamplified quantizer). That was not enough, and the cause was only in part the resistors: with one thread and KLU, device evaluation of the roughly 600 transistors takes 88 % of a quantizer run and the rppd about an eighth, and the default solver's factorisation took 76 of the 210 s of one offset sample, against 5 s with KLU (Records, section Threads and solver). With one thread a run and KLU the run still took 128 minutes. The rest was in the drawing: each drawn finger is a transistor of its own in the extraction, and the comparator had 70 against 33 on its schematic. Drawn with as few fingers as each device's place needs (42), with the quantizer decks' supply at the pins so that the bisection runs on KLU and the quantizer bench at a 1 ns cap, the whole clean-clone run took 91 minutes (Records, sections Fewer fingers in the drawn comparator and Clean-clone sign-off run of commit 8eb8cb5).
 - **KLU stopped the threshold bisection.** With KLU the bisection deck stopped with a time step too small at vdd at ss_cold (1.019 us) and ff_hot (0.393 us), and the quantizer bench with KLU and a 1 ns cap at ss_cold at 6.17546 us, the instant of its stop on the default solver. Cause: not proven; every such stop names vdd, which these decks fed through 1 ohm, and with the supply driven directly both ran through. A 0.25 ns step cap carried the quantizer bench through in the meantime. Fix: both decks drive the supply at the pins, the bisection runs on KLU and the quantizer bench at the 1 ns cap; the bisection gave every threshold as before and the summer gains to the fourth digit at the four corners, and the quantizer bench every ramp transition within 1 uV at the four corners and the three crossings (Records, section Supply resistor of the quantizer decks).
 - **Offset guard that could not fire.** The first six-step comparator_offset deck refused only an offset above 9.9 mV in size, but the midpoint of the last interval at either end of +-10 mV is 9.84 mV, so an unbracketed trip point would have passed as a value. Found on reading the change, before any sample came near the end. Fix: the deck refuses a final interval that touches either end; a scratch copy searching +-1 mV refused sample 2 at tt (2.66 mV), and signoff counted that run as failed, while samples 1 to 3 over +-10 mV read the offsets of the clean-clone run of commit 80713d2.
-- **Low-priority configurations starved.** In the clean-clone run of commit 5046093 the comparator configuration's comparator_delay (about 10 CPU minutes now) and two of the crossings configuration's quantizer runs (about 34 CPU minutes each) ran at nice 10 beside the modulator's eight simulations and got about a tenth of a core, so their 30- and 120-minute time-outs ended them. Cause: the longer benches of the preamplified quantizer, not a figure. Fix, in part: the comparator bench's time-out is 120 minutes, and in the clean-clone run of commit 80713d2, with one thread a run, its resolve-time run finished. The crossings configuration runs with two jobs, so its third quantizer run started only near the end of the modulator's spec stage and ended after the modulator's configuration (ci_wall_time in signoff/pending).
+- **Low-priority configurations starved.** In the clean-clone run of commit 5046093 the comparator configuration's comparator_delay (about 10 CPU minutes now) and two of the crossings configuration's quantizer runs (about 34 CPU minutes each) ran at nice 10 beside the modulator's eight simulations and got about a tenth of a core, so their 30- and 120-minute time-outs ended them. Cause: the longer benches of the preamplified quantizer, not a figure. Fix, in part: the comparator bench's time-out is 120 minutes, and in the clean-clone run of commit 80713d2, with one thread a run, its resolve-time run finished. The crossings configuration then ran with two jobs, so its third quantizer run started only near the end of the modulator's spec stage and ended after the modulator's configuration. With three jobs and shorter quantizer runs it ended at minute 83 of the clean-clone run of commit 8eb8cb5, before the modulator's configuration.
 - **Every ngspice run on two threads.** signoff sets OMP_NUM_THREADS=1, but ngspice sets its own OpenMP thread count for device evaluation (its num_threads variable, 2 unless set), so every run of every bench evaluated the kit's OSDI devices on two threads, where the project means to run each simulation on one. With eight to fourteen runs on the eight cores the two threads of a run wait on each other: ten copies of one quantizer_offset sample side by side took 378 to 396 s each and 304 to 320 CPU seconds, against 121 to 144 s and 102 to 112 CPU seconds with one thread, and one copy alone took 63 to 77 s on two threads and 116 s on one. Cause: the variable's default, not seen because each log shows one process. Fix: every deck sets num_threads=1 at the top of its control section (Records, section Threads and solver).
 
 ## Loop behaviour

@@ -784,3 +784,23 @@ The figures that depend on the drawing, with the supply of the quantizer decks a
 
 - quantizer_input_offset, 30 seeds: sigma 9.78 mV at tt, 9.36 at ss_cold, 9.58 at ss_hot and 10.24 at ff_hot (9.76, 9.56, 9.44 and 10.10 with 70 transistors), offsets from -21.5 to 20.5 mV. These are the sigmas that the model bench draws.
 - quantizer: threshold_error_lsb 0.1662 at tt, 0.1666 at ss_cold and ss_hot and 0.1035 at ff_hot (0.0562, 0.1666, 0.1666 and 0.1510 before), p2r margins 7.83, 10.64, 13.61 and 5.90 ns. The summer's tracking gain rose by 1.3 to 1.7 % at each corner (0.2296 against 0.2259 at tt) with the lighter summing node, which compresses the thresholds at tt and ss_cold and eases them at ff_hot.
+
+One profile of the channel, timing only: the composed channel deck at tt of the clean-clone run below, cut to 24 clocks, with `rusage all` after the run, and the same deck with the cells of the clean-clone run of commit 80713d2 (70-transistor comparators), the two side by side and nothing else on the machine. They took 497 and 620 CPU seconds, with 13253 and 13044 accepted time points, 3477 and 3468 rejected ones and 65771 and 65298 Newton iterations, of which matrix loading (device evaluation) took 444 and 558 s and factoring 25 and 29 s. The channel is thus 20 % faster alone, and what it does is the same; its time is device evaluation at about four Newton iterations a time point, with a fifth of the time points rejected. In the whole run below the channels still took 61 to 66 CPU minutes each (60 to 69 in the run of commit 80713d2), with seven to eleven simulations on the eight cores; the CPU time of a run grows with the load on the machine, so the whole run's wall time is the measure.
+
+### Clean-clone sign-off run of commit 8eb8cb5
+
+`bash .ci/run` on a clean clone of commit 8eb8cb5 (empty HOME, CI=true, nothing else on the machine but the sampler of the run of commit 80713d2) started at 01:08:57 and ended at 02:39:48 with exit code 0 after 5451 s (91 minutes), the last line of each of the five configurations SIGNOFF PASS, then the open list.
+
+- pytest: 100 passed and 1 expected failure; the lock passed.
+- The modulator's spec stage passed all 27 of its items in 4520 s (75 minutes); the four channels ended near minute 75 and the last quantizer_offset sample at minute 74.5. The faults stage caught all three planted faults in 890 s (the Cs2 fault's model bench two corners at a time, 8.7 to 9.6 CPU minutes each), and the modulator's configuration ended at minute 91.
+- Channel with the DWA in the loop: dc_error 0.0000 %FS at tt and 0.1116 at ss_cold, ss_hot and ff_hot (mean levels 0.500000 and 0.501116, one step over the 256 counted clocks, as between earlier runs), model_gap_pct the same, no bubbles, sel_late_moves 0 at every corner, power 426.09 uW at tt (328.96 at ss_cold, 365.00 at ss_hot, 528.13 at ff_hot). The channels took 60.8 to 65.5 CPU minutes and their block runs 9.6 to 10.2.
+- comparator_offset: sigma 1.879 mV at tt, 1.851 at ss_cold, 1.898 at ss_hot and 2.172 at ff_hot (2.419, 2.433, 2.452 and 2.550 with 70 transistors), offsets from -4.22 to 5.47 mV; 20.9 CPU minutes for the 120 samples.
+- comparator_resolve_time 2.2277 ns (2.2254 in the comparator configuration; 2.2016 and 2.2006 before).
+- quantizer_offset: the sigmas of the run above to the printed digit, 9.780, 9.360, 9.581 and 10.244 mV; 109.1 CPU minutes for the 120 samples (138.8 before).
+- quantizer: the figures of the run above (0.1662, 0.1666, 0.1666 and 0.1035 LSB; 7.825, 10.64, 13.61 and 5.90 ns), 13.6 to 15.5 CPU minutes a corner.
+- model_sndr: 70.56 dB at tt, 71.47 at ss_cold, 70.44 at ss_hot and 69.57 at ff_hot, worst of eight seeds that draw the comparators at the sigmas above (seeds at ff_hot 69.57, 70.57, 70.81, 71.00, 72.12, 70.93, 71.12 and 70.87 dB); the stretch row (72 dB) is missed. 7.6 to 8.5 CPU minutes a corner.
+- Amplifier, clock and DWA rows: the figures of the run of commit 80713d2 to the printed digit.
+- Comparator configuration: PASS, 4236.4 um2. Ladder configuration: PASS, ladder_tap_error 0.00048 % of a segment, the planted ladder fault caught. Summer configuration: PASS, summer_gain 0.2247 at tt, 0.2298 at ss_cold, 0.2314 at ss_hot and 0.2171 at ff_hot (0.2136 to 0.2282 before), inside 0.2123 to 0.2345.
+- Crossings configuration, three jobs at low priority: PASS at minute 83, quantizer_threshold_error 0.1036 LSB at ff_low_cold, 0.0564 at ss_low_cold_bcs and 0.1661 at ff_high_hot_wcs (0.151, 0.104 and 0.111 before), p2r margins 5.74, 7.98 and 7.25 ns; 14.4 to 15.2 CPU minutes each.
+
+The simulators used about 660 CPU minutes (sampled every 10 s from /proc), of which the four channels 252, quantizer_offset 109, the quantizer bench 57 and its crossings 44, the channels' block runs 39, the Cs2 fault's model benches 37, the model bench 32 and comparator_offset 21. The eight cores were busy until the spec stage ended; the faults stage then ran with two to four busy cores for 15 minutes. The landing check of commit 1091ed9 ran that commit's spec stage in 5777 s against 5290 s here for commit 80713d2 (the same benches but one guard), 9 % slower; at that rate this run would take about 99 minutes there, inside its 120.
