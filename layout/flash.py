@@ -573,7 +573,7 @@ def draw_comparator():
     # Every drawn finger is a transistor of its own in the extraction, and device evaluation is most
     # of every quantizer run, so each device has as few fingers as its place needs: one a half for
     # the latch, and one a row for the pairs, which keeps the quad cross-coupled (42 transistors
-    # against 70 with 2u fingers; Records, section Fewer fingers in the drawn comparator).
+    # against 70 before; Records, section Fewer fingers in the drawn comparator).
     # The latch rows share their gate channel, and each nmos stands under the pmos of the same
     # gate, so that the two gates join straight across it.
     latch_p = [("xm22", "op", "u", "d", "d"), ("xm7", "on", "u", "d", "d"),
@@ -710,8 +710,8 @@ def draw_comparator():
     # The supplies rise beyond the outermost finger, vss over a substrate tap along each edge
     # that keeps every nmos within the 20 um of LU.b. The tap's Metal1 runs up under the tail
     # resistor, past its inner terminal, to join its vss end without crossing another terminal.
-    cell, origin, inner, _ = tier[1]
-    supply_u = {"vdd": snap(max(extent + 0.6, origin + inner.right - 0.5))}
+    _, tail_origin, tail_inner, _ = tier[1]
+    supply_u = {"vdd": snap(max(extent + 0.6, tail_origin + tail_inner.right - 0.5))}
     edge_tap = supply_u["vdd"] + 1.05
     supply_u["vss"] = edge_tap + 0.5
     edge = edge_tap + 1.0
