@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - E4
      - The overload bench read x1 and x2 of 193 and 223 mV after clock 16, against the 114 mV of the ideal loop.
      - loop coefficients not shown
-     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly through a coupling from each comparator's output to its input riser, which was redrawn; the ends were then refitted to the slow ramp (15 units). The ramp and the loop fit still disagree by about 10 % (quantizer gain 1.112 in the loop with the 15-unit ends, x2 176 mV). The cause is the common mode: the amplifiers' outputs sat 53 and 69 mV above vcm in the loop, the ramp holds them at vcm, and the comparator's thresholds move with the summing node's common mode; the ramp at the loop's common modes compresses them by 10.3 %. Each amplifier's CMFB now takes its reference from a replica of its output stage, which brought the loop's quantizer gain to 1.0445 (x1 and x2 114.2 and 138.8 mV) and recovery at tt to 10 clocks; ss_cold still misses recovery (20 clocks), and x2 is still 21.8 % above plan (loop_quantizer_gain and overload_recovery in signoff/pending).
+     - The same tone without the overload gave 118.6 and 152.8 mV at tt. Path gains fitted clock by clock from that run put a1, a2, k1 and k2 within 1 % of plan and the quantizer gain at 1.107. The ladder ends went from 13 to 11 units, which gave 0.986 and 100.6 and 118.9 mV on the schematic. With the quantizer leaves extracted the quantizer gain fell to 0.773 and x2 peaked at 177 mV, mostly through a coupling from each comparator's output to its input riser, which was redrawn; the ends were then refitted to the slow ramp (15 units). The ramp and the loop fit still disagree by about 10 % (quantizer gain 1.112 in the loop with the 15-unit ends, x2 176 mV). The cause is the common mode: the amplifiers' outputs sat 53 and 69 mV above vcm in the loop, the ramp holds them at vcm, and the comparator's thresholds move with the summing node's common mode; the ramp at the loop's common modes compresses them by 10.3 %. Each amplifier's CMFB now takes its reference from a replica of its output stage, which brought the loop's quantizer gain to 1.0445 (x1 and x2 114.2 and 138.8 mV) and recovery at tt to 10 clocks; ss_cold still misses recovery (20 clocks), and x2 is still 21.8 % above plan. With the present design the fit gives 1.042 at tt and 1.029 at ss_cold, and ss_cold still recovers in 20 clocks (overload_recovery in signoff/pending).
      - make overload_reference and make overload at tt and ss_cold; Records, section Loop coefficients and overload
    * - E5
      - The amplifier benches carried their own copies of the integrator networks and of the summer, so a change of the array, the summer or a switch left them stale (the copied summer understated ota1's hold margin by about 3 deg).

@@ -146,9 +146,9 @@ DRC and LVS of the three leaves passed in the same run, and all four planted fau
 
 ## Loop coefficients and overload
 
-The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch runs of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves and the preamplified quantizer the fit gave a quantizer gain of 1.0615 at tt and 0.9589 at ss_cold, with x1 and x2 peaking at 96.4 and 119.3 mV at tt and 92.5 and 113.8 mV at ss_cold against the 114 mV of the ideal loop (Records, section Preamplified quantizer). The 6.2 % at tt is above the 5 % allowed and stays open (loop_quantizer_gain in signoff/pending).
+The loop's path gains are fitted clock by clock from a channel run of a -6 dBFS tone (`make overload_reference`, scratch runs of the present design files). On the schematic a1, a2, k1 and k2 came within 1 % of plan. With the extracted leaves, the preamplified quantizer and the comparator drawn in fewer fingers the fit gives a quantizer gain of 1.0420 at tt and 1.0286 at ss_cold, inside the 5 % allowed, with a1, a2, k1 and k2 within 1.2 % of plan and x1 and x2 peaking at 102.9 and 121.1 mV at tt and 115.5 and 121.1 mV at ss_cold against the 114 mV of the ideal loop (Records, section Loop fit and overload with the fewer-finger comparator). With the earlier drawing, whose heavier summing node gave the summer 1.3 to 1.7 % less gain, it was 1.0615 at tt and 0.9589 at ss_cold.
 
-The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the preamplified quantizer on the schematic, with 23-unit ladder ends on two-unit segments (`make overload`, scratch clone), x1 and x2 came back inside +-150 mV within 7 clocks at tt and at ss_cold. With the drawn and extracted leaves of the present design it was not run to its end (overload_recovery in signoff/pending). The Records note has the tables, with the earlier netlists' runs.
+The overload bench drives 1.25 times full scale for 64 clocks and then the tone, and reads x1 and x2 at the end of each phase 1. With the preamplified quantizer on the schematic, with 23-unit ladder ends on two-unit segments (`make overload`, scratch clone), x1 and x2 came back inside +-150 mV within 7 clocks at tt and at ss_cold. With the drawn and extracted leaves of the present design they came back within 16 clocks at tt (x1 and x2 at most 111.5 and 129.0 mV after clock 16) and within 20 at ss_cold, where x2 still reached 151.8 mV after clock 16, so recovery within 16 clocks is missed at ss_cold (overload_recovery in signoff/pending). The Records note has the tables, with the earlier netlists' runs.
 
 ## Plots
 

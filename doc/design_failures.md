@@ -70,7 +70,7 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 
 ## Loop behaviour
 
-- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. That first run was on the schematic with the earlier summer; with the extracted leaves and 15-unit ladder ends it was still missed at tt and ss_cold (x2 203 and 213 mV after clock 16), through the quantizer gain of the next note. With the amplifiers' common mode mended it recovers at tt in 10 clocks and still misses at ss_cold (20 clocks, x2 170 mV after clock 16).
+- **Overload recovery slower than 16 clocks.** After 64 clocks at 1.25 times full scale at tt, x1 and x2, read at the end of each phase 1, swing by up to 290 mV for about 20 clocks, and with the -6 dBFS tone that follows they still reach 193 mV and 223 mV after clock 16 (make overload CORNER=tt). The criterion of recovery within 16 clocks is missed. That first run was on the schematic with the earlier summer; with the extracted leaves and 15-unit ladder ends it was still missed at tt and ss_cold (x2 203 and 213 mV after clock 16), through the quantizer gain of the next note. With the amplifiers' common mode mended it recovers at tt in 10 clocks and still misses at ss_cold (20 clocks, x2 170 mV after clock 16). With the preamplified quantizer drawn in fewer fingers it recovers at tt in 16 clocks and still misses at ss_cold (20 clocks, x2 151.8 mV after clock 16; Records, section Loop fit and overload with the fewer-finger comparator).
 
 - **Ladder fitted to a common mode that the loop does not have.** The quantizer's thresholds placed within 0.15 LSB by the slow ramp became a quantizer gain of 1.112 in the loop at tt, and x2 peaked at 176 mV against 114 mV. The ramp holds x1 and x2 at 0.6 V, but in the loop the amplifiers' outputs sit at 0.653 and 0.669 V, which lifts the summing node's common mode from 0.656 to 0.678 V against ladder taps at 0.6 V, and the comparator's thresholds move with that common mode by about 10 % for 22 mV. The ramp with the loop's common modes compressed the thresholds by 10.3 % (Records, section Loop coefficients and overload; extracted leaves, scratch runs of the quantizer bench at tt). The same dependence on supply and temperature makes the ramp miss 0.25 LSB at three corner crossings (0.31 to 0.32 LSB; Records, section Corner crossings). Fix, in part: each amplifier's CMFB took vbp as the gate voltage that its half of the load needs, but the output driver did not carry the current of its design, so the outputs sat 25 to 79 mV above vcm over the corners. A replica of one finger of each output-stage device, with the CMFB device diode-connected, now gives that reference (cref), and the outputs sit 9 mV below to 33 mV above vcm. The loop's quantizer gain at tt fell from 1.112 to 1.0445 and the overload recovers at tt in 10 clocks, but x2 still peaks 21.8 % above plan and ss_cold still misses recovery (Records, section Loop coefficients and overload). The rest went once the strobe ended inside the summer reset: the two pairs then see common modes within 6 mV, and with 19-unit ends the loop's quantizer gain is 1.063 at tt and 1.003 at ss_cold (Records, section Quantizer redesign).
 

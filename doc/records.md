@@ -804,3 +804,21 @@ One profile of the channel, timing only: the composed channel deck at tt of the 
 - Crossings configuration, three jobs at low priority: PASS at minute 83, quantizer_threshold_error 0.1036 LSB at ff_low_cold, 0.0564 at ss_low_cold_bcs and 0.1661 at ff_high_hot_wcs (0.151, 0.104 and 0.111 before), p2r margins 5.74, 7.98 and 7.25 ns; 14.4 to 15.2 CPU minutes each.
 
 The simulators used about 660 CPU minutes (sampled every 10 s from /proc), of which the four channels 252, quantizer_offset 109, the quantizer bench 57 and its crossings 44, the channels' block runs 39, the Cs2 fault's model benches 37, the model bench 32 and comparator_offset 21. The eight cores were busy until the spec stage ended; the faults stage then ran with two to four busy cores for 15 minutes. The landing check of commit 1091ed9 ran that commit's spec stage in 5777 s against 5290 s here for commit 80713d2 (the same benches but one guard), 9 % slower; at that rate this run would take about 99 minutes there, inside its 120.
+
+### Loop fit and overload with the fewer-finger comparator
+
+The lighter summing node of the new drawing raised the summer's gain by 1.3 to 1.7 %, which moves the loop's quantizer gain, so the loop fit and the overload were run again with the drawn and extracted leaves (scratch clone of commit e17947b, whose design files are those of commit 8eb8cb5; `make overload_reference CORNER=C` and `signoff sim signoff/dsm.toml overload --corner C -j 1 --out ...`, the run of `make overload`, at tt and ss_cold, the four runs side by side on the eight cores):
+
+| Corner | a1 (input, DAC) | a2 | k1 | k2 | summer alpha | quantizer gain | x1, x2 peak, tone alone |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9988, 0.9983 | 1.9925 | 1.9986 | 0.5023 | 0.2250 | 1.0420 | 102.9, 121.08 mV |
+| ss_cold | 0.9988, 0.9987 | 1.9871 | 2.0032 | 0.5058 | 0.2319 | 1.0286 | 115.49, 121.14 mV |
+
+The fit's rms residual for a2 is 1.20 mV at tt and 13.08 mV at ss_cold (a1 0.013 and 0.027 mV, the summer 0.10 and 0.17 mV). The quantizer gain is now inside the 5 % allowed at both corners (1.0615 and 0.9589 with the earlier drawing), and x2 peaks 6 % above the 114 mV of the ideal loop at both.
+
+Recovery from the overload, the same table as in the section Loop coefficients and overload:
+
+| Netlist | Corner | Last clock outside +-150 mV | Peak x1, x2 after clock 16 | Recovery within 16 clocks |
+|---|---|---|---|---|
+| preamplified quantizer, comparator in fewer fingers | tt | 15 (recovery_clocks 16) | 111.5, 129.0 mV | met |
+| preamplified quantizer, comparator in fewer fingers | ss_cold | 19 (recovery_clocks 20) | 124.09, 151.8 mV | not met |
