@@ -78,6 +78,8 @@ These come from quantizer_offset, quantizer and comparator_delay on the schemati
 
 The notes below come from the leaf configurations (`signoff run signoff/comparator.toml`, `ladder.toml` and `summer.toml`) on the drawn and extracted cells.
 
+- **Supply strap across the resistor terminals.** The first drawing of the comparator in fewer fingers failed LVS: one rppd in the layout against four, and sa, ap and an merged into vss. Cause: the narrower core moved the edge tap inward, to x = 11.9 um, so its Metal1 column ran through the load resistor's outer terminal (ap) and its strap to the tail's vss end ran across the tail's inner terminal (sa). Before, the tap sat at 19.3 um, between the tail's two terminals. Fix: the tap is placed at least under the tail resistor, past its inner terminal, whatever the width of the core; DRC and LVS then passed (`signoff run signoff/comparator.toml --only drc,lvs,pex`, Records, section Fewer fingers in the drawn comparator).
+
 - **Comparator that never decided, even at 10 mV.** The first drawing was one row with one track per net and every riser at one edge, so the wiring loaded the two sides unequally (14.8 fF from on to vdd against 5.6 fF from op). That alone is an offset above 10 mV. The comparator is now two mirror halves.
 - **A single crossing of each pair left 0.3 fF of imbalance.** With one net of a pair on Metal3 and the other on Metal4, the extracted comparator missed -1 mV after +10 mV at ff_hot. Each pair now crosses the axis twice with the layers swapped, and the extracted pairs match within 0.05 fF.
 - **Reordered tracks.** Separating on from op by reordering tracks put dl next to on and on next to sp, and the comparator missed at every corner. The order was restored.
